@@ -1,0 +1,65 @@
+* ----------------------------------------------------------------------------
+* ts_boot.spice : bootstrap driver with compensation precharge
+* ----------------------------------------------------------------------------
+*
+* CK high turns the switch on and lifts G to IN + VDD. While CK is low the boot
+* capacitor recharges to VDD and the compensation capacitor (outside, between
+* CC and CB) is precharged to IN by mpre, whose gate Q is kicked above IN by
+* cq during the KICK window. KICK must rise after CK falls and fall before CK
+* rises, so that mpre is off whenever CC joins the gate node.
+
+.subckt ts_boot VDD VSS CK KICK IN G CC CB
+
+* ---------------------------------------------------------------- clock ------
+* minimum inverters, they drive a few gates only
+xmckn  ckb  CK   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmckp  ckb  CK   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmk1n  kb   KICK VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmk1p  kb   KICK VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmk2n  k    kb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmk2p  k    kb   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ---------------------------------------------------------------- boot capacitor
+* 250 fF: about ten times the gate-node parasitics
+xcboot t    CB   sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* 1 um: recharges the bottom plate in the off phase
+xmc1   CB   ckb  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um: recharges the top plate, well at t so the boosted drain never forward-biases
+xmc2   VDD  G    t    t    sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- turn-on path
+* 2 um: lifts G within a few ns with 250 fF behind it
+xmpass G    p    t    t    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 um: ties the bottom plate to IN, sized for the boot capacitor's charge
+xmb    IN   G    CB   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum: hold p at the bottom plate, CK starts it and G keeps it there
+xmpn1  p    G    CB   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpn2  p    CK   CB   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum: releases mpass once G falls
+xmpu   p    G    t    t    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------- turn-off path
+* cascode at VDD keeps the discharge device within 1.98 V of G
+xmdc   G    VDD  x    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdn   x    ckb  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- compensation
+* 1 um: joins the compensation capacitor to the gate node with mpass
+xmcc   CC   p    t    t    sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum: charges about 20 fF to IN within the 470 ns window
+xmpre  IN   q    CC   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 30 fF: lifts q by about 0.75 VDD, enough for IN = 1.21 V at ss_cold, and keeps
+* the park cascode within 1.98 V with a pin at 1.98 V
+xcq    q    k    sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+* park q at IN while the switch is on; y is a cascode at t against the kicked q
+xmpk1  q    t    y    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpk2  y    G    IN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------- wire loads (estimate)
+cwg    G    VSS  2f
+cwt    t    VSS  1f
+cwp    p    VSS  1f
+cwq    q    VSS  0.5f
+cwcb   CB   VSS  12f
+cwk    k    VSS  1f
+.ends ts_boot

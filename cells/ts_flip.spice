@@ -1,0 +1,52 @@
+* ----------------------------------------------------------------------------
+* ts_flip.spice : hold switches, top-plate reset and common-mode reference
+* ----------------------------------------------------------------------------
+
+.subckt ts_flip VDD VSS BOTP BOTN VOUTP VOUTN TOPP TOPN GHP GHN CCHP CCHN CBHP CBHN VCM PH1E PH2 GP GN CMREF TEST
+
+* ---------------------------------------------------------------- hold switches
+* 4 um: about 400 ohm at ss_cold, its zero stays far above the loop crossover
+xhp    VOUTP GHP BOTP VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xhn    VOUTN GHN BOTN VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* 13.5 fF: same compensation as the input switches
+xcchp  CCHP CBHP sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+xcchn  CCHN CBHN sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+
+* ---------------------------------------------------------------- top-plate reset
+* 8 um at VCM: about 4 kohm at ss_cold with body effect, 4 ns with Cs
+xrstp  TOPP PH1E VCM  VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrstn  TOPN PH1E VCM  VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 4 um: evens the two top plates at the sampling instant
+xshort TOPP PH1E TOPN VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---------------------------------------------------------------- common-mode reference
+* Each bottom plate is copied onto 100 fF through a switch on the input
+* switch's own boosted gate, and the two copies are joined in hold. CMREF then
+* holds the sampled input common mode, so the top plates stay at VCM for any
+* input common mode. The joint sits at the common mode, where a transmission
+* gate is weak at ss_cold, but 100 fF needs only a few hundred kohm.
+* minimum: boosted gate, so it passes the whole range
+xsmpp  BOTP GP   CMREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsmpn  BOTN GN   cmn   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 100 fF: kT/C and charge injection stay in the millivolts, in common mode only
+xcmp   CMREF VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcmn   cmn  VSS  sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+* averaging gate, closed in hold
+xph2n  ph2b PH2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xph2p  ph2b PH2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xavgn  CMREF PH2 cmn  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xavgp  CMREF ph2b cmn VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 um: returns the reference to VCM in test mode
+xtrefp CMREF TEST VCM VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrefn cmn  TEST VCM  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- wire loads (estimate)
+cwhp   GHP  VSS  2f
+cwhn   GHN  VSS  2f
+cwcbhp CBHP VSS  1f
+cwcbhn CBHN VSS  1f
+cwvop  VOUTP VSS 10f
+cwvon  VOUTN VSS 10f
+cwref  CMREF VSS 5f
+cwcmn  cmn  VSS  5f
+.ends ts_flip

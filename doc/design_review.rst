@@ -1,0 +1,161 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst : findings against the plan and where each is covered
+.. ----------------------------------------------------------------------------
+
+=====================
+1. Design review
+=====================
+
+The plan was reviewed before design work by reading and hand calculation,
+from the specification and the plan alone. Each finding below gives the
+failing case, its severity, the fix taken in the design, and the bench, row
+or run that covers it. Severity S marks a case that breaks a specification
+row, M one that costs margin or misleads a measurement.
+
+1.1 Findings of the first review
+================================
+
+The table lists the findings in the order they were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 5 34 25
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - R1
+     - Stability and noise in hold: the top plates touch only capacitors and
+       off switches, so an operating point leaves the amplifier off.
+     - S
+     - The hold configuration (``benches/hold.inc``) ties each top plate to
+       its output and each boosted gate and the common-mode reference to the
+       level of a preceding transient, all through noiseless 1 Gohm.
+     - ``stability`` and ``noise`` print ``op_error_mv``, held to 10 mV by
+       the rows ``hold_op_stability`` and ``hold_op_noise``.
+   * - R2
+     - Test-mode offset: the open-loop first-stage split couples through the
+       input pair's Cgd into the sampled charge.
+     - S
+     - ts_ota shorts its first-stage outputs as well as its outputs while PHR
+       is high.
+     - ``offset`` bench, rows ``test_offset`` and ``offset_sigma``.
+   * - R3
+     - Compensation precharge at ss_cold above 0.75 V input: neither a
+       transmission gate nor an NMOS at VDD reaches the input.
+     - S
+     - The precharge NMOS has its own 30 fF kick capacitor driven by the
+       opposite phase, with its gate parked at the input through a cascoded
+       pair while the switch is on.
+     - ``function`` prints ``ccomp_precharge_mv``; row ``vgs_spread`` at
+       every corner.
+   * - R4
+     - Test mode wired VOUTP to TOPN: positive feedback, the outputs latch.
+     - S
+     - ts_testsw joins VOUTP to TOPP and VOUTN to TOPN.
+     - Rows ``test_offset``, ``test_phase_margin``.
+   * - R5
+     - An input at either rail moves the hold-phase input common mode and
+       starves the input pair.
+     - S
+     - Each bottom plate is copied onto 100 fF through a switch on the input
+       switch's own boosted gate, the copies are joined in hold, and the
+       result is the CMFB reference, so the top plates stay at VCM.
+     - ``function`` rail cases, rows ``rail_sign`` and ``rail_recovery``.
+   * - R6
+     - HOLD and PH2 fell together, so the output moved as the ADC sampled.
+     - S
+     - PH2 falls half a slot after HOLD. VOUT is read at the measured fall
+       of HOLD.
+     - ``function`` and ``sfdr`` read VOUT at the HOLD fall, driven by the
+       transistor-level phase generator.
+   * - R7
+     - CPU time of the whole circuit with the phase generator as
+       transistors.
+     - M
+     - Measured before the long benches were written (README, section on
+       run time). Co-simulation of the gate netlist through d_cosim was tried
+       and dropped (design note ``doc/notes/cosim_time_step.rst``), so every
+       whole-circuit bench keeps the phase generator as transistors.
+     - CI wall time recorded in the README.
+
+1.2 Minor findings
+==================
+
+The minor findings and their fixes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Failing case
+     - Fix
+   * - M1
+     - Weak-inversion input pair gives a higher GBW than planned, and each
+       output slews at I_tail/(2 Cc).
+     - Cc about 1 pF, tail 8 uA, second stage 2 x 23 uA (ts_ota).
+   * - M2
+     - Sampled kT/C sits on Cs plus the amplifier input.
+     - ``noise`` uses sqrt(2kT/(beta Cs)) with beta = 0.87.
+   * - M3
+     - The compensation is exact at turn-on only.
+     - ``sfdr`` prints the Vgs spread at the sampling instants of the sine
+       for information. ``vgs_spread`` is judged on the 16 static levels.
+   * - M4
+     - PH1 fell a whole slot after PH1E and slot 8 left the amplifier open.
+     - PH1 falls half a slot after PH1E and PHR holds the shorts until PH2
+       rises (ts_phase).
+   * - M5
+     - A boosted gate reaches 3.6 V with a pin at 1.98 V.
+     - The stress rule covers gate oxide and Vds. ``stress`` at ff_cold with
+       each pin at either rail, rows ``stress_steady`` and ``stress_edge``.
+   * - M6
+     - A VCM output pin would load the 4 uA divider.
+     - No VCM pin.
+   * - M7
+     - Test gates sized at ss_hot are weakest at ss_cold.
+     - NMOS half sized at ss_cold. Rows ``test_offset_cold`` and
+       ``test_phase_margin_cold``.
+   * - M8
+     - A synchronous clear leaves PHR on in test mode with CLK stopped.
+     - TEST and RST_N clear every phase register asynchronously. The logic
+       testbench stops CLK, and ``offset`` prints ``test_phase_max_v``.
+   * - M9
+     - NMOS switches at VCM sit near threshold at ss_cold.
+     - The top-plate reset devices are 8 um, about 4 ns with Cs at ss_cold.
+       The figure of 15 um for 2 kohm in the plan is optimistic: a 16 um
+       device measures about 6.5 kohm at ss_cold with body effect.
+   * - M10
+     - Overlaps to input-side nodes draw charge like Cp, and a MIM Ccomp
+       drifts against device capacitance.
+     - Ccomp was set by a sweep of the whole gate node at tt. Its tracking
+       over corners is judged by ``vgs_spread``.
+   * - M11
+     - No flicker term in the noise budget.
+     - ``noise`` integrates from 10 kHz, so flicker noise is included.
+   * - M12
+     - Body effect leaves the input switch about 0.4 V of overdrive at
+       1.21 V and ss_cold.
+     - Noted. The switch is 6 um, about 300 ohm there.
+
+1.3 Cases of the second review
+==============================
+
+The cases below came from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Failing case
+     - Fix and coverage
+   * - C1
+     - Test mode entered with both pins at 0 V: the input pair turns off and
+       the outputs can latch at ground, reading a false zero offset.
+     - See ts_ota. ``function`` ends with both pins at 0 V and then raises
+       TEST; the row ``test_entry`` holds the output common mode 5 us later
+       within 50 mV of VDD/2.

@@ -1,0 +1,208 @@
+# ----------------------------------------------------------------------------
+# tests/test_measure.py : known-answer tests of the testbench post-processing
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from measure import function, spectrum
+from measure.waves import WaveError, Waves, crossings, read
+
+CASES = "tests/cases"
+
+
+# ---------------------------------------------------------------- waveform files
+
+def test_read_named_columns():
+    waves = read(f"{CASES}/waves_good.txt")
+    assert list(waves.time) == [0.0, 1e-9, 2e-9]
+    assert waves["v(out)"][2] == pytest.approx(0.9)
+    assert waves.at("v(out)", 1.5e-9)[0] == pytest.approx(0.65)
+
+
+@pytest.mark.parametrize("name", ["waves_missing.txt", "waves_garbled.txt", "waves_short_row.txt",
+                                  "waves_no_header.txt", "waves_nan.txt"])
+def test_bad_files_fail(name):
+    with pytest.raises(WaveError):
+        read(f"{CASES}/{name}")
+
+
+def test_unknown_vector_fails():
+    with pytest.raises(WaveError):
+        read(f"{CASES}/waves_good.txt")["v(nothing)"]
+
+
+def test_crossings_by_edge():
+    time = np.linspace(0, 4, 401)
+    wave = np.where((time > 1) & (time < 3), 1.0, 0.0)
+    assert crossings(time, wave, 0.5, "rise") == pytest.approx([1.005], abs=0.006)
+    assert crossings(time, wave, 0.5, "fall") == pytest.approx([3.0], abs=0.006)
+    with pytest.raises(ValueError):
+        crossings(time, wave, 0.5, "both")
+
+
+# ---------------------------------------------------------------- spectrum
+
+def tone(bins, amplitudes, length=64):
+    index = np.arange(length)
+    return sum(amplitude * np.sin(2 * np.pi * k * index / length + 0.3 * k) for k, amplitude in zip(bins, amplitudes))
+
+
+def test_sfdr_known_spur():
+    record = tone([31, 29], [0.7, 0.7 * 10 ** (-70 / 20)])
+    assert spectrum.sfdr_db(record, 31) == pytest.approx(70, abs=0.01)
+
+
+def test_sfdr_factor_of_two_in_amplitude():
+    record = tone([31, 2], [0.7, 2 * 0.7 * 10 ** (-70 / 20)])
+    assert spectrum.sfdr_db(record, 31) == pytest.approx(70 - 6.02, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(-70, -75), (-75, -70)])
+def test_sfdr_takes_largest_spur_in_either_order(order):
+    record = tone([31, 2, 29], [0.7, *(0.7 * 10 ** (level / 20) for level in order)])
+    assert spectrum.sfdr_db(record, 31) == pytest.approx(70, abs=0.01)
+
+
+def test_sfdr_wrong_carrier_fails():
+    record = tone([31, 2], [0.7, 0.01])
+    with pytest.raises(WaveError):
+        spectrum.sfdr_db(record, 2)
+
+
+@pytest.mark.parametrize("record", [np.zeros(4), np.full(64, np.nan)])
+def test_sfdr_garbled_record_fails(record):
+    with pytest.raises(WaveError):
+        spectrum.sfdr_db(record, 31)
+
+
+# ---------------------------------------------------------------- function figures
+
+SLOT = 62.5e-9
+SUPPLY = 1.8
+
+
+def synthetic(errors, vgs, step_settle=0.3e-3, current=-50e-6):
+    """A run with 2 warm-up, 16 level, 1 extended and 8 rail-and-next conversions."""
+    levels = np.linspace(-0.8, 0.8, 16)
+    rails = [(0.0, 0.9), (0.9, 0.0), (1.8, 0.9), (0.9, 1.8)]
+    plan = [(0.9, 0.9)] * 2 + [(0.9 + v / 2, 0.9 - v / 2) for v in levels] + [(0.5, 1.3)]
+    for rail in rails:
+        plan += [rail, (0.95, 0.85)]
+    extended = 5e-6
+    time = np.arange(0, (len(plan) + 1) * 16 * SLOT + extended, SLOT / 20)
+    names = ["ph1e", "ph1", "hold", "srcp", "srcn", "voutp", "voutn", "gp", "botp", "gn", "botn", "ccp", "vinp"]
+    columns = {name: np.zeros_like(time) for name in names}
+    start = 0.0
+    for index, (pin_p, pin_n) in enumerate(plan):
+        sample, rise = start + 7 * SLOT, start + 9 * SLOT
+        fall = start + 16 * SLOT + (extended if index == 18 else 0)
+        track = (time >= start) & (time < start + 16 * SLOT)
+        for name, value in (("srcp", pin_p), ("srcn", pin_n), ("vinp", pin_p), ("ccp", pin_p - 0.002),
+                            ("botp", pin_p), ("botn", pin_n), ("gn", pin_n + 1.5),
+                            ("gp", pin_p + (vgs[index - 2] if 2 <= index < 18 else 1.5))):
+            columns[name][track] = value
+        columns["ph1e"][(time >= start + SLOT) & (time < sample)] = SUPPLY
+        columns["ph1"][(time >= start + SLOT) & (time < sample + SLOT / 2)] = SUPPLY
+        columns["hold"][(time >= rise) & (time < fall)] = SUPPLY
+        held = pin_p - pin_n + (errors[index - 2] if 2 <= index < 18 else 0)
+        shown = (time >= rise) & (time < fall + SLOT)
+        columns["voutp"][shown], columns["voutn"][shown] = 0.9 + held / 2, 0.9 - held / 2
+        if index == 18:
+            columns["voutp"][(time >= rise) & (time < rise + 8 * SLOT)] += step_settle
+        start = fall
+    columns["vdda"] = np.full_like(time, SUPPLY)
+    columns["vddd"] = np.full_like(time, SUPPLY)
+    columns["ivdda"] = np.full_like(time, current)
+    columns["ivddd"] = np.zeros_like(time)
+    columns["testpin"] = np.where(time > time[-1] - 3e-6, SUPPLY, 0.0)
+    after = time > start + SLOT
+    columns["voutp"][after], columns["voutn"][after] = 0.9, 0.9
+    columns["time"] = time
+    return Waves(columns)
+
+
+def test_function_known_answers():
+    errors = np.zeros(16)
+    errors[5], errors[11] = 1.2e-3, -2.0e-3
+    vgs = np.full(16, 1.5)
+    vgs[3], vgs[9] = 1.49, 1.52
+    result = function.figures(synthetic(errors, vgs))
+    assert result["held_error_mv"] == pytest.approx(2.0, abs=0.01)
+    assert result["vgs_spread_mv"] == pytest.approx(30, abs=0.1)
+    assert result["settling_error_mv"] == pytest.approx(0.3, abs=0.01)
+    assert result["ccomp_precharge_mv"] == pytest.approx(-2.0, abs=0.01)
+    assert result["rail_sign_errors"] == 0
+    assert result["rail_next_error_mv"] == pytest.approx(0, abs=0.01)
+    assert result["power_uw"] == pytest.approx(90, rel=1e-3)
+    assert result["test_entry_cm_mv"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(2.5e-3, -1.0e-3), (-1.0e-3, 2.5e-3)])
+def test_function_worst_error_in_either_order(first, second):
+    errors = np.zeros(16)
+    errors[2], errors[13] = first, second
+    assert function.figures(synthetic(errors, np.full(16, 1.5)))["held_error_mv"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_function_sign_error_is_counted():
+    waves = synthetic(np.zeros(16), np.full(16, 1.5))
+    start = 20 * 16 * SLOT + 5e-6
+    wrong = (waves.time >= start - 7 * SLOT) & (waves.time < start + SLOT)
+    waves.columns["voutp"][wrong], waves.columns["voutn"][wrong] = 1.3, 0.5
+    assert function.figures(waves)["rail_sign_errors"] == 1
+
+
+def test_function_needs_the_extended_hold():
+    waves = synthetic(np.zeros(16), np.full(16, 1.5))
+    waves.columns["hold"][waves.time > 18 * 16 * SLOT] = 0
+    with pytest.raises(WaveError):
+        function.figures(waves)
+
+
+# ---------------------------------------------------------------- device stress
+
+from measure import stress
+from measure.netlist import NetlistError, mosfets
+
+
+def stress_run(first, second):
+    time = np.arange(0, 100e-9, 0.05e-9)
+    gate = np.full_like(time, first)
+    gate[(time > 40e-9) & (time < 43e-9)] = 2.5
+    drain = np.full_like(time, second)
+    return Waves({"time": time, "v(a.g)": gate, "v(a.d)": drain, "v(b.g)": drain, "v(b.d)": gate})
+
+
+def test_sustained_ignores_short_spike():
+    waves = stress_run(1.9, 0.0)
+    assert stress.sustained(waves.time, waves["v(a.g)"]) == pytest.approx(1.9, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.9, 0.0), (0.0, 1.9)])
+def test_stress_worst_device_in_either_order(first, second):
+    waves = stress_run(first, second)
+    devices = [("a.m", "a.d", "a.g", "0", "0"), ("b.m", "b.d", "b.g", "0", "0")]
+    (steady, _), (edge, _) = stress.figures(waves, devices)
+    assert steady == pytest.approx(1.9, abs=1e-6)
+    assert edge == pytest.approx(2.5, abs=1e-6)
+
+
+def test_stress_without_devices_fails():
+    with pytest.raises(WaveError):
+        stress.figures(stress_run(1.0, 0.0), [])
+
+
+def test_netlist_flattens_ports(tmp_path):
+    (tmp_path / "leaf.spice").write_text(
+        ".subckt leaf a b vss\nxm1 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    (tmp_path / "top.spice").write_text(
+        ".include leaf.spice\n.subckt top in out vss\nx1 in mid vss leaf\nx2 mid out vss leaf\n.ends\n")
+    found = mosfets(tmp_path / "top.spice", ("xdut", "top", ["pin", "pout", "0"]), root=tmp_path)
+    assert found == [("xdut.x1.xm1", "pin", "xdut.mid", "0", "0"), ("xdut.x2.xm1", "xdut.mid", "pout", "0", "0")]
+
+
+def test_netlist_port_count_mismatch_fails(tmp_path):
+    (tmp_path / "top.spice").write_text(".subckt top in out\n.ends\n")
+    with pytest.raises(NetlistError):
+        mosfets(tmp_path / "top.spice", ("xdut", "top", ["pin"]), root=tmp_path)
