@@ -13,6 +13,8 @@
 .param hold_gp   = 2.7
 .param hold_gn   = 2.7
 .param hold_ref  = 0.9
+.param hold_dp   = 0
+.param hold_dn   = 0
 
 * ---------------------------------------------------------------- supplies and inputs
 vdda     vdda  0 {vdd}
@@ -44,7 +46,7 @@ xcore    vinp vinn gp gn botp botn topp topn ccp ccn cbp cbn 0 ts_core
 xholdp   vdda 0 ph2 ph1 voutp ghp cchp cbhp ts_boot
 xholdn   vdda 0 ph2 ph1 voutn ghn cchn cbhn ts_boot
 xflip    vdda 0 botp botn voutp voutn topp topn ghp ghn cchp cchn cbhp cbhn vcm ph1e ph2 gp gn cmref test ts_flip
-xota     vdda 0 topn topp otap otan cmref ibota phr ts_ota
+xota     vdda 0 topn topp otap otan voutp voutn cmref ibota phr ts_ota
 xbias    vdda 0 vcm ibota ts_bias
 xtest    vdda 0 test voutp voutn topp topn atp atn ts_testsw
 
@@ -63,8 +65,12 @@ iiprp    0 voutp dc 0 ac 0
 iiprn    0 voutn dc 0 ac 0
 
 * ---------------------------------------------------------------- hold-level ties, noiseless
-rtiep    voutp topp 1g noisy=0
-rtien    voutn topn 1g noisy=0
+* The output-to-top-plate ties carry the transient's own offset between the
+* two, so the charge injected at the sampling instant is kept.
+rtiep    voutp tiep 1g noisy=0
+rtien    voutn tien 1g noisy=0
+vtiep    tiep  topp {hold_dp}
+vtien    tien  topn {hold_dn}
 rtghp    ghp   tghp 1g noisy=0
 rtghn    ghn   tghn 1g noisy=0
 rtccp    ccp   vinp 1g noisy=0

@@ -3,10 +3,11 @@
 * offset.sp : offset in both modes and test-mode stability, one sample
 * ----------------------------------------------------------------------------
 *
-* The sampler is clocked for three conversions with both pins at VDD/2. Then
+* The sampler is clocked for two conversions with both pins at VDD/2. Then
 * TEST is raised and the operating point gives the tester reading, and the
 * loop gain of the follower is taken by Tian's method at the amplifier
-* outputs. Every figure is of the same mismatch sample.
+* outputs. Every figure is of the same mismatch sample. The phase generator
+* runs as event-driven gates, because the bench runs 50 samples.
 
 .include cells/ts_top.spice
 
@@ -18,7 +19,7 @@ vddd     vddd     0 {vdd}
 vbench   vbench   0 {vdd}
 
 * ---------------------------------------------------------------- sampler, outputs opened for the probes
-xphase   clk rst_n test ph1e ph1 ph2 hold phr vddd 0 ts_phase
+xphase   clk rst_n test ph1e ph1 ph2 hold phr vddd 0 ts_phase_events
 xsampler vdda 0 pinp pinn voutp voutn test atp atn ph1e ph1 ph2 phr otap otan ts_sampler
 viprp    voutp otap dc 0 ac 0
 viprn    voutn otan dc 0 ac 0
@@ -49,14 +50,18 @@ xtestbuf testsrc 0 0 vbench vbench test sky130_fd_sc_hd__buf_2
 .options reltol=1e-4 klu
 .control
 * ---------------------------------------------------------------- clocked mode
-tran 0.1n 3.35u 0 2n
+tran 0.1n 2.35u 0 2n
 let supply = v(vdda)[length(time) - 1]
 let half = supply / 2
-meas tran held_at when v(hold)=$&half fall=3
+meas tran held_at when v(hold)=$&half fall=2
 let output_diff = v(voutp) - v(voutn)
 meas tran held_diff find output_diff at=held_at
 let offset_mv = 1000 * held_diff
-print offset_mv
+meas tran sampled_at when v(ph1e)=$&half fall=2
+let first_diff = v(xsampler.xota.first_p) - v(xsampler.xota.first_n)
+meas tran split_at_sample find first_diff at=sampled_at
+let split_mv = 1000 * split_at_sample
+print offset_mv split_mv
 
 * ---------------------------------------------------------------- test mode
 alterparam test_level = $&supply

@@ -12,6 +12,8 @@ let last      = length(time) - 1
 let gp_hold   = v(ghp)[last]
 let gn_hold   = v(ghn)[last]
 let ref_hold  = v(cmref)[last]
+let dp_hold   = v(voutp)[last] - v(topp)[last]
+let dn_hold   = v(voutn)[last] - v(topn)[last]
 let tran_node = vector(4)
 let tran_node[0] = v(topp)[last]
 let tran_node[1] = v(topn)[last]
@@ -21,6 +23,8 @@ alterparam hold_op  = 1
 alterparam hold_gp  = $&gp_hold
 alterparam hold_gn  = $&gn_hold
 alterparam hold_ref = $&ref_hold
+alterparam hold_dp  = $&dp_hold
+alterparam hold_dn  = $&dn_hold
 reset
 
 * ---------------------------------------------------------------- operating point check

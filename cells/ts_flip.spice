@@ -13,7 +13,8 @@ xcchp  CCHP CBHP sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 xcchn  CCHN CBHN sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 
 * ---------------------------------------------------------------- top-plate reset
-* 8 um at VCM: about 4 kohm at ss_cold with body effect, 4 ns with Cs
+* 8 um at VCM: about 13 kohm at ss_cold with body effect, 15 ns with Cs,
+* well inside the 375 ns track
 xrstp  TOPP PH1E VCM  VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrstn  TOPN PH1E VCM  VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * 4 um: evens the two top plates at the sampling instant

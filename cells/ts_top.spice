@@ -3,7 +3,9 @@
 * ----------------------------------------------------------------------------
 *
 * ts_top is included by the benches and never listed as a cell. ts_sampler is
-* the analog part alone. Its pins OTAP and OTAN are the amplifier outputs, which
+* the analog part alone. ts_top_events is ts_top with the same gate netlist of
+* the phase generator run as event-driven gates, for the long testbenches,
+* because as kit transistors it costs about 20 s of CPU per microsecond. Its pins OTAP and OTAN are the amplifier outputs, which
 * ts_top joins to VOUTP and VOUTN. Loop-gain benches open that joint for a probe.
 
 .include cells/ts_boot.spice
@@ -13,6 +15,7 @@
 .include cells/ts_bias.spice
 .include cells/ts_testsw.spice
 .include build/ts_phase.spice
+.include build/ts_phase_events.spice
 
 .subckt ts_sampler VDDA VSS VINP VINN VOUTP VOUTN TEST ATP ATN PH1E PH1 PH2 PHR OTAP OTAN
 
@@ -27,7 +30,7 @@ xholdn VDDA VSS PH2 PH1 VOUTN ghn cchn cbhn ts_boot
 xflip  VDDA VSS botp botn VOUTP VOUTN topp topn ghp ghn cchp cchn cbhp cbhn vcm PH1E PH2 gp gn cmref TEST ts_flip
 
 * ---------------------------------------------------------------- amplifier and bias
-xota   VDDA VSS topn topp OTAP OTAN cmref ibota PHR ts_ota
+xota   VDDA VSS topn topp OTAP OTAN VOUTP VOUTN cmref ibota PHR ts_ota
 xbias  VDDA VSS vcm ibota ts_bias
 xtest  VDDA VSS TEST VOUTP VOUTN topp topn ATP ATN ts_testsw
 .ends ts_sampler
@@ -36,3 +39,8 @@ xtest  VDDA VSS TEST VOUTP VOUTN topp topn ATP ATN ts_testsw
 xphase   CLK RST_N TEST ph1e ph1 ph2 HOLD phr VDDD VSS ts_phase
 xsampler VDDA VSS VINP VINN VOUTP VOUTN TEST ATP ATN ph1e ph1 ph2 phr VOUTP VOUTN ts_sampler
 .ends ts_top
+
+.subckt ts_top_events VDDA VDDD VSS VINP VINN VOUTP VOUTN CLK RST_N TEST ATP ATN HOLD
+xphase   CLK RST_N TEST ph1e ph1 ph2 HOLD phr VDDD VSS ts_phase_events
+xsampler VDDA VSS VINP VINN VOUTP VOUTN TEST ATP ATN ph1e ph1 ph2 phr VOUTP VOUTN ts_sampler
+.ends ts_top_events

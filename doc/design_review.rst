@@ -125,9 +125,10 @@ The minor findings and their fixes are listed below.
        testbench stops CLK, and ``offset`` prints ``test_phase_max_v``.
    * - M9
      - NMOS switches at VCM sit near threshold at ss_cold.
-     - The top-plate reset devices are 8 um, about 4 ns with Cs at ss_cold.
-       The figure of 15 um for 2 kohm in the plan is optimistic: a 16 um
-       device measures about 6.5 kohm at ss_cold with body effect.
+     - The figure of 15 um for 2 kohm in the plan is optimistic: a 16 um
+       device measures about 6.5 kohm at ss_cold with body effect. The
+       top-plate reset devices only need to settle Cs within the 375 ns
+       track, so they are 8 um (about 13 kohm, 15 ns with Cs).
    * - M10
      - Overlaps to input-side nodes draw charge like Cp, and a MIM Ccomp
        drifts against device capacitance.

@@ -76,8 +76,8 @@ def figures(waves):
     settling = abs(short - settled)
 
     # Rail cases and the sample after each
-    rails = [index for index in range(step + 1, len(samples))
-             if np.any((pins[:, index] < RAIL_MARGIN) | (pins[:, index] > supply - RAIL_MARGIN))]
+    at_rail = (pins < RAIL_MARGIN) | (pins > supply - RAIL_MARGIN)
+    rails = [index for index in range(step + 1, len(samples)) if at_rail[:, index].sum() == 1]
     if len(rails) != 4:
         raise WaveError(f"expected four rail cases after the step, found {len(rails)}")
     if rails[-1] + 1 >= len(samples):
