@@ -25,8 +25,8 @@ rsrcp    srcp  vinp 1k
 rsrcn    srcn  vinn 1k
 
 * ---------------------------------------------------------------- phases through kit buffers
-* A transient first tracks for 2.4 us, long enough for VCM to recover from
-* the first charge of the top plates, and then holds. The deck then sets
+* A transient first tracks for 2.4 us and then holds for 3 us, long enough for
+* the slow common-mode settling of the outputs. The deck then sets
 * hold_op to 1, which puts every phase at its hold level at time zero, for
 * the operating point.
 vph1e    ph1esrc 0 pwl(0 {vdd*(1-hold_op)} 2.5u {vdd*(1-hold_op)} 2.501u 0)
@@ -73,6 +73,11 @@ vtiep    tiep  topp {hold_dp}
 vtien    tien  topn {hold_dn}
 rtghp    ghp   tghp 1g noisy=0
 rtghn    ghn   tghn 1g noisy=0
+* The bottom plates start at the input, as in periodic operation, so the
+* first track does not kick the top plates in common mode, which the reset
+* switches at VCM correct only slowly at ss_cold.
+rtbotp   botp  vinp 1g noisy=0
+rtbotn   botn  vinn 1g noisy=0
 rtccp    ccp   vinp 1g noisy=0
 rtccn    ccn   vinn 1g noisy=0
 rtref    cmref tref 1g noisy=0

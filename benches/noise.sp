@@ -6,7 +6,7 @@
 * ngspice has no periodic noise analysis, so the held-sample noise is an
 * estimate: the output noise of the hold configuration integrated from 10 kHz
 * to 1 GHz, plus the kT/C noise sampled on Cs, sqrt(2kT/(beta Cs)) with
-* Cs = 1 pF and beta = 0.87.
+* Cs = 1 pF and beta measured at 1 MHz as the top-plate share of the output.
 
 .include benches/hold.inc
 
@@ -16,7 +16,7 @@ rtemp    tdie 0 1meg
 
 .control
 * ---------------------------------------------------------------- hold levels
-tran 0.5n 3.2u 0 2n
+tran 0.5n 5.6u 0 2n
 let last      = length(time) - 1
 let gp_hold   = v(ghp)[last]
 let gn_hold   = v(ghn)[last]
@@ -47,11 +47,21 @@ let op_error_mv = 1000 * vecmax(abs(op_node - tran1.tran_node))
 let kelvin = v(tdie) + 273.15
 print op_error_mv
 
+* ---------------------------------------------------------------- feedback factor
+alter @viprp[acmag] = 1
+alter @viprn[acmag] = 1
+alter @viprn[acphase] = 180
+ac lin 1 1meg 1meg
+let beta = abs(v(topp) - v(topn)) / abs(v(voutp) - v(voutn))
+alter @viprp[acmag] = 0
+alter @viprn[acmag] = 0
+print beta
+
 * ---------------------------------------------------------------- noise
 noise v(voutp,voutn) vsrcp dec 20 10k 1g
 setplot noise2
 let amplifier_uv = 1e6 * onoise_total
-let ktc_uv = 1e6 * sqrt(2 * 1.380649e-23 * op1.kelvin / (0.87 * 1e-12))
+let ktc_uv = 1e6 * sqrt(2 * 1.380649e-23 * op1.kelvin / (ac1.beta * 1e-12))
 let noise_uv = sqrt(amplifier_uv^2 + ktc_uv^2)
 print amplifier_uv ktc_uv noise_uv
 .endc

@@ -22,24 +22,27 @@ xshort TOPP PH1E TOPN VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.
 
 * ---------------------------------------------------------------- common-mode reference
 * Each bottom plate is copied onto 100 fF through a switch on the input
-* switch's own boosted gate, and the two copies are joined in hold. CMREF then
-* holds the sampled input common mode, so the top plates stay at VCM for any
-* input common mode. The joint sits at the common mode, where a transmission
-* gate is weak at ss_cold, but 100 fF needs only a few hundred kohm.
+* switch's own boosted gate. In hold the two copies and CMREF are joined, so
+* CMREF takes the sampled input common mode and the top plates stay at VCM for
+* any input common mode. In track CMREF is left alone and keeps the last
+* joined value, so the shorted outputs do not follow one input.
+* The joints sit at the common mode, where a transmission gate is weak at
+* ss_cold, but 100 fF needs only a few hundred kohm.
 * minimum: boosted gate, so it passes the whole range
-xsmpp  BOTP GP   CMREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsmpn  BOTN GN   cmn   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsmpp  BOTP GP   cmp  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsmpn  BOTN GN   cmn  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 100 fF: kT/C and charge injection stay in the millivolts, in common mode only
-xcmp   CMREF VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcmp   cmp  VSS  sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xcmn   cmn  VSS  sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-* averaging gate, closed in hold
+* joining gates, closed in hold
 xph2n  ph2b PH2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xph2p  ph2b PH2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xavgn  CMREF PH2 cmn  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xavgp  CMREF ph2b cmn VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjpn   cmp  PH2  CMREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjpp   cmp  ph2b CMREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjnn   cmn  PH2  CMREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjnp   cmn  ph2b CMREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1 um: returns the reference to VCM in test mode
-xtrefp CMREF TEST VCM VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrefn cmn  TEST VCM  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtref  CMREF TEST VCM VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- wire loads (estimate)
 cwhp   GHP  VSS  2f
@@ -49,5 +52,6 @@ cwcbhn CBHN VSS  1f
 cwvop  VOUTP VSS 10f
 cwvon  VOUTN VSS 10f
 cwref  CMREF VSS 5f
+cwcmp  cmp  VSS  5f
 cwcmn  cmn  VSS  5f
 .ends ts_flip

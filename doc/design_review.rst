@@ -31,8 +31,10 @@ The table lists the findings in the order they were raised.
        off switches, so an operating point leaves the amplifier off.
      - S
      - The hold configuration (``benches/hold.inc``) ties each top plate to
-       its output and each boosted gate and the common-mode reference to the
-       level of a preceding transient, all through noiseless 1 Gohm.
+       its output (with the offset between the two that a preceding transient
+       of the same corner shows in hold), and each boosted gate and the
+       common-mode reference to that transient's level, all through noiseless
+       1 Gohm.
      - ``stability`` and ``noise`` print ``op_error_mv``, held to 10 mV by
        the rows ``hold_op_stability`` and ``hold_op_noise``.
    * - R2
@@ -61,8 +63,11 @@ The table lists the findings in the order they were raised.
        starves the input pair.
      - S
      - Each bottom plate is copied onto 100 fF through a switch on the input
-       switch's own boosted gate, the copies are joined in hold, and the
-       result is the CMFB reference, so the top plates stay at VCM.
+       switch's own boosted gate, and in hold the copies are joined with the
+       CMFB reference, so the top plates stay at VCM. In track the reference
+       keeps its last joined value, because a reference that followed one
+       input let the shorted outputs drift with it (68 mV of held error at
+       ss_cold, ``doc/notes/cmref_track.rst``).
      - ``function`` rail cases, rows ``rail_sign`` and ``rail_recovery``.
    * - R6
      - HOLD and PH2 fell together, so the output moved as the ADC sampled.

@@ -34,7 +34,7 @@ bloopbias    vdd         lp_ibias    i=2u*ibias_scale*(temper+273.15)/300.15
 vloopcmref   lp_cmref    0           dc {vcm+cmshift} ac 0
 vloopphr     lp_phr      0           0
 vloopboot    lp_boot     0           {vboot}
-xloopota     vdd 0 lp_inp lp_inn lp_outp lp_outn lp_outp lp_outn lp_cmref lp_ibias lp_phr ts_ota
+xloopota     vdd 0 lp_inp lp_inn lp_outp lp_outn lp_sensep lp_sensen lp_cmref lp_ibias lp_phr ts_ota
 
 * hold switches, bootstrapped gate held at VDD + VCM
 xloopswp     lp_outp     lp_boot     lp_botp     0           sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
