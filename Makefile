@@ -47,7 +47,7 @@ test: unit-test signoff
 # The main job: the sfdr testbench at typical and its spectrum.
 sfdr-typical: all
 	signoff sim signoff/toughsampler.toml sfdr --corner tt
-	$(PYTHON) scripts/plot_spectrum.py $$(ls -d $(BUILD)/signoff/toughsampler/spec/sfdr/*tt*/sfdr.txt | head -1) \
+	$(PYTHON) scripts/plot_spectrum.py $(BUILD)/signoff/toughsampler.sim.sfdr/spec/sfdr/tt/sfdr.txt \
 		doc/sfdr_tt.png --title "tt, schematic"
 
 # ----------------------------------------------------------------------------

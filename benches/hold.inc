@@ -25,8 +25,8 @@ rsrcp    srcp  vinp 1k
 rsrcn    srcn  vinn 1k
 
 * ---------------------------------------------------------------- phases through kit buffers
-* A transient first tracks for 2.4 us and then holds for 3 us, long enough for
-* the slow common-mode settling of the outputs. The deck then sets
+* A transient first tracks for 2.4 us and then holds for 437 ns, the time at
+* which the ADC samples VOUT, so the hold levels are those that it sees. The deck then sets
 * hold_op to 1, which puts every phase at its hold level at time zero, for
 * the operating point.
 vph1e    ph1esrc 0 pwl(0 {vdd*(1-hold_op)} 2.5u {vdd*(1-hold_op)} 2.501u 0)

@@ -16,7 +16,7 @@ rtemp    tdie 0 1meg
 
 .control
 * ---------------------------------------------------------------- hold levels
-tran 0.5n 5.6u 0 2n
+tran 0.5n 3.04u 0 2n
 let last      = length(time) - 1
 let gp_hold   = v(ghp)[last]
 let gn_hold   = v(ghn)[last]

@@ -13,12 +13,15 @@ xcchp  CCHP CBHP sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 xcchn  CCHN CBHN sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 
 * ---------------------------------------------------------------- top-plate reset
-* 8 um at VCM: about 13 kohm at ss_cold with body effect, 15 ns with Cs,
-* well inside the 375 ns track
-xrstp  TOPP PH1E VCM  VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xrstn  TOPN PH1E VCM  VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* 4 um: evens the two top plates at the sampling instant
-xshort TOPP PH1E TOPN VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* In track the input current of Cs flows through these devices, so their
+* resistance at VCM adds to the source and sets the sampling delay. At ss_cold
+* they sit near threshold, where the resistance also follows the top-plate
+* voltage and distorts. The differential current takes the short.
+* 16 um at VCM: about 6.5 kohm at ss_cold, for the common mode only
+xrstp  TOPP PH1E VCM  VSS  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xrstn  TOPN PH1E VCM  VSS  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* 48 um: about 2 kohm at ss_cold, 1 kohm to the virtual middle on each side
+xshort TOPP PH1E TOPN VSS  sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=55.16 ps=82.74
 
 * ---------------------------------------------------------------- common-mode reference
 * Each bottom plate is copied onto 100 fF through a switch on the input

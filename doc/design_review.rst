@@ -131,9 +131,11 @@ The minor findings and their fixes are listed below.
    * - M9
      - NMOS switches at VCM sit near threshold at ss_cold.
      - The figure of 15 um for 2 kohm in the plan is optimistic: a 16 um
-       device measures about 6.5 kohm at ss_cold with body effect. The
-       top-plate reset devices only need to settle Cs within the 375 ns
-       track, so they are 8 um (about 13 kohm, 15 ns with Cs).
+       device measures about 6.5 kohm at ss_cold with body effect. The input
+       current of Cs flows through the top-plate devices in track, so their
+       resistance sets the sampling delay and, near threshold, distortion.
+       The short between the top plates is 48 um and the reset devices are
+       16 um (``doc/notes/top_plate_switch.rst``, row ``sfdr``).
    * - M10
      - Overlaps to input-side nodes draw charge like Cp, and a MIM Ccomp
        drifts against device capacitance.
