@@ -38,7 +38,7 @@ def main():
     sfdr = sfdr_db(record, arguments.bin)
 
     figure, axis = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
-    axis.stem(np.arange(level.size)[1:] / RECORD * 1e3, level[1:], basefmt=" ")
+    axis.stem(np.arange(level.size)[1:] / RECORD * 1e3, np.maximum(level[1:], -130), basefmt=" ", bottom=-130)
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("level (dBFS)")
     axis.set_ylim(-130, 5)

@@ -33,10 +33,11 @@ sampling instant (fall of PH1E) of the 16 static levels, pins from 0.50 V to
 
 Without Ccomp, Vgs falls as the input rises, as the charge-sharing algebra
 predicts (Cp about 1/20 of the gate-node total). With Ccomp the remaining
-spread is below 6 mV. The run with Ccomp connected is the one whose figures
-appear in the README (``signoff sim signoff/toughsampler.toml function
---corner tt``). The run without Ccomp used a copy of the cells outside the
-repository, with the same deck. Both runs gave held errors of 0.25 mV,
+spread is below 6 mV. The run with Ccomp connected was ``signoff sim
+signoff/toughsampler.toml function --corner tt`` on the revision before the
+top-plate switches were widened; the run without Ccomp used a copy of the same
+cells outside the repository, with the same deck. The sign-off run of the
+present revision gives 6.7 mV at tt with Ccomp. Both runs gave held errors of 0.25 mV,
 because the 1 kohm source and the 6 um switch already keep the track-phase
 error small at DC.
 
