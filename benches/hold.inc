@@ -26,9 +26,9 @@ rsrcn    srcn  vinn 1k
 
 * ---------------------------------------------------------------- phases through kit buffers
 * A transient first tracks for 2.4 us and then holds for 437 ns, the time at
-* which the ADC samples VOUT, so the hold levels are those that it sees. The deck then sets
-* hold_op to 1, which puts every phase at its hold level at time zero, for
-* the operating point.
+* which the ADC samples VOUT, so the hold levels are those that it sees. The
+* deck then sets hold_op to 1, which puts every phase at its hold level at
+* time zero, for the operating point.
 vph1e    ph1esrc 0 pwl(0 {vdd*(1-hold_op)} 2.5u {vdd*(1-hold_op)} 2.501u 0)
 vph1     ph1src  0 pwl(0 0 0.2u 0 0.201u {vdd} 2.55u {vdd} 2.551u 0)
 vph2     ph2src  0 pwl(0 {vdd*hold_op} 2.6u {vdd*hold_op} 2.601u {vdd})

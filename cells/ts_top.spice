@@ -3,10 +3,11 @@
 * ----------------------------------------------------------------------------
 *
 * ts_top is included by the benches and never listed as a cell. ts_sampler is
-* the analog part alone. ts_top_events is ts_top with the same gate netlist of
-* the phase generator run as event-driven gates, for the long testbenches,
-* because as kit transistors it costs about 20 s of CPU per microsecond. Its pins OTAP and OTAN are the amplifier outputs, which
-* ts_top joins to VOUTP and VOUTN. Loop-gain benches open that joint for a probe.
+* the analog part alone. Its pins OTAP and OTAN are the amplifier outputs,
+* which ts_top joins to VOUTP and VOUTN. Loop-gain benches open that joint for
+* a probe. ts_top_events is ts_top with the same gate netlist of the phase
+* generator run as event-driven gates, for the long testbenches, because as
+* kit transistors it costs about 20 s of CPU per microsecond.
 
 .include cells/ts_boot.spice
 .include cells/ts_core.spice
