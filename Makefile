@@ -2,25 +2,53 @@
 # Makefile : build and check toughsampler
 # ----------------------------------------------------------------------------
 
-PYTHON ?= python3
 BUILD  ?= build
+VENV   := $(abspath $(BUILD))/venv
+PYTHON := $(VENV)/bin/python3
 
-.PHONY: all logic-test unit-test signoff test benches sfdr-typical clean
+# Every Python step, signoff's post commands too, runs in the project's own
+# environment, so a fresh clone with an empty HOME needs nothing else.
+export PATH := $(VENV)/bin:$(PATH)
 
-all: $(BUILD)/ts_phase.spice $(BUILD)/ts_phase_events.spice
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all logic-test unit-test signoff test benches sfdr-typical layout-png crossed sfdr-mismatch sfdr-range clean
+
+all: $(VENV)/ready $(BUILD)/ts_phase.spice $(BUILD)/ts_phase_events.spice build/layout/ts_core.gds
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Phase generator
 # ----------------------------------------------------------------------------
 
-$(BUILD)/ts_phase.spice: rtl/ts_phase.sv scripts/phase_netlist.py
+$(BUILD)/ts_phase.spice: rtl/ts_phase.sv scripts/phase_netlist.py | $(VENV)/ready
 	$(PYTHON) scripts/phase_netlist.py --rtl rtl/ts_phase.sv --build $(BUILD)
 
 $(BUILD)/ts_phase_events.spice: $(BUILD)/ts_phase.spice scripts/phase_events.py
 	$(PYTHON) scripts/phase_events.py --netlist $< --out $@ \
 		--kit $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-logic-test:
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+# The script always writes to build/layout, where the sign-off configurations
+# look for the GDS.
+build/layout/ts_core.gds: layout/ts_core.tcl
+	$(MAGIC) layout/ts_core.tcl
+
+layout-png: build/layout/ts_core.gds
+	$(PYTHON_EXE) layout/ts_core_png.py $< doc/ts_core_layout.png
+
+logic-test: $(VENV)/ready
 	$(PYTHON) tests/logic/run_logic.py --rtl rtl/ts_phase.sv --build $(BUILD)/logic
 
 # ----------------------------------------------------------------------------
@@ -29,10 +57,10 @@ logic-test:
 
 # The generated decks are committed; this target rewrites them after a change
 # to the plan in benches/generate.py or to the netlist that stress.sp saves.
-benches:
+benches: all
 	$(PYTHON) benches/generate.py
 
-unit-test:
+unit-test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -49,6 +77,24 @@ sfdr-typical: all
 	signoff sim signoff/toughsampler.toml sfdr --corner tt
 	$(PYTHON) scripts/plot_spectrum.py $(BUILD)/signoff/toughsampler.sim.sfdr/spec/sfdr/tt/sfdr.txt \
 		doc/sfdr_tt.png --title "tt, schematic"
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI, recorded in doc/sweeps.rst
+# ----------------------------------------------------------------------------
+
+# Each block's shortest bench at the crossings of process, supply,
+# temperature and passives that the specification's ranges allow.
+crossed: all
+	signoff sim sweeps/crossed.toml switch stability startup offset -j 4
+	$(PYTHON) scripts/crossed_table.py --out doc/crossed_corners.rst
+
+# The sfdr bench over five fixed mismatch seeds at tt.
+sfdr-mismatch: all
+	signoff sim sweeps/sfdr_mismatch.toml sfdr -j 5
+
+# The sfdr bench at both ends of the input common-mode range.
+sfdr-range: all
+	signoff sim signoff/toughsampler.toml sfdr --corner ss_hot,ss_cold --at incm=-0.1,0.1 -j 4
 
 # ----------------------------------------------------------------------------
 # Housekeeping

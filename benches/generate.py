@@ -21,6 +21,7 @@ CHANGE = 12 * SLOT
 EDGE = 0.2e-9
 EXTENDED = 80 * SLOT
 FULL_SCALE = 0.8
+COMMON_MODE_RANGE = 0.1
 SINE_BIN = 31
 RECORD = 64
 
@@ -57,6 +58,12 @@ xloadn   voutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 ctestp   atp 0 10p
 ctestn   atn 0 10p
 
+* ---------------------------------------------------------------- start
+* RST_N is low from time zero, so every phase register is cleared before the
+* first CLK edge. The bias core is set near its working state, of its two, and
+* the top plates and CMREF, which only capacitors hold with every phase low,
+* near VDD/2, so the operating point converges without a transient fallback.
+{start("xdut")}
 * ---------------------------------------------------------------- clock and control drivers
 * Kit cells give the pins real edges and output resistance.
 xclkgate clkfree clkrun 0 0 vbench vbench clkand sky130_fd_sc_hd__and2_1
@@ -64,6 +71,13 @@ xclkbuf  clkand 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 xrstbuf  rstsrc 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
 xtestbuf testsrc 0 0 vbench vbench test sky130_fd_sc_hd__buf_2
 """
+
+
+def start(instance):
+    """Node sets for one instance of the IP, for a defined operating point."""
+    sampler = f"{instance}.xsampler"
+    return (f".nodeset v({sampler}.xbias.nbias)=0.5 v({sampler}.xbias.pbias)={{vdd-0.85}}\n"
+            f"+ v({sampler}.topp)={{vdd/2}} v({sampler}.topn)={{vdd/2}} v({sampler}.cmref)={{vdd/2}}\n")
 
 
 def pwl(points):
@@ -126,17 +140,49 @@ COMMON_VECTORS = [
 ]
 
 
+
 def level(offset):
     return f"vdd/2{offset:+.6f}" if offset else "vdd/2"
 
 
-def held_levels(plan, pause_after, pause):
+def held_levels(plan, pauses_after, pause):
     """PWL points for one pin: value k of the plan is sampled in conversion k."""
     points = [(0.0, plan[0])]
     for index in range(1, len(plan)):
-        change = FIRST_SLOT + (index - 1) * CONVERSION + CHANGE + (pause if index > pause_after else 0.0)
+        paused = sum(index > after for after in pauses_after)
+        change = FIRST_SLOT + (index - 1) * CONVERSION + CHANGE + paused * pause
         points += [(change, plan[index - 1]), (change + 2e-9, plan[index])]
     return points
+
+
+def range_segment(offset):
+    """Three levels and a full-scale step at an input common mode of VDD/2 + offset."""
+    plan = [(level(offset + v / 2), level(offset - v / 2)) for v in (-FULL_SCALE, 0.0, FULL_SCALE)]
+    return plan + [(level(offset - FULL_SCALE / 2), level(offset + FULL_SCALE / 2))]
+
+
+def function_logic_deck():
+    """ts_top with the phase generator as kit transistors, for three conversions."""
+    halt = stopping_point(3)
+    stop = halt + 0.5e-6
+    text = banner("function_logic.sp", "function_logic : whole sampler with the phase generator as kit transistors",
+                  "supply power, phase non-overlap and one held sample")
+    text += "* The event-driven gates of the long function run draw no supply current, so\n"
+    text += "* power comes from this short run. CLK stops in the hold phase of the fourth\n"
+    text += "* conversion.\n"
+    text += preamble("ts_top")
+    text += "\n* ---------------------------------------------------------------- inputs\n"
+    text += f"vsrcp    srcp 0 {{{level(FULL_SCALE / 4)}}}\n"
+    text += f"vsrcn    srcn 0 {{{level(-FULL_SCALE / 4)}}}\n"
+    text += "\n* ---------------------------------------------------------------- clock, reset and test\n"
+    text += clock(stop, [(halt, stop - halt)]) + "\n"
+    text += f"vrst     rstsrc 0 pwl(0 0 {RELEASE * 1e9:.4f}n 0 {RELEASE * 1e9 + 1:.4f}n {{vdd}})\n"
+    text += "vtest    testsrc 0 0\n"
+    vectors = [("vdda", "v(vdda)"), ("vddd", "v(vddd)"), ("ivdda", "i(vdda)"), ("ivddd", "i(vddd)"),
+               ("hold", "v(hold)"), ("ph1e", "v(xdut.ph1e)"), ("ph1", "v(xdut.ph1)"), ("ph2", "v(xdut.ph2)"),
+               ("srcp", "v(srcp)"), ("srcn", "v(srcn)"), ("voutp", "v(voutp)"), ("voutn", "v(voutn)")]
+    text += control("function_logic", vectors, stop)
+    return text
 
 
 def function_deck():
@@ -144,23 +190,31 @@ def function_deck():
     plan = [(level(0), level(0))] * 2
     plan += [(level(v / 2), level(-v / 2)) for v in levels]
     plan += [(level(-FULL_SCALE / 2), level(FULL_SCALE / 2))]
-    step = len(plan) - 1
+    steps = [len(plan) - 1]
     for rail, after in ((("0", level(0)), 0.2), ((level(0), "0"), -0.2), (("vdd", level(0)), 0.3), ((level(0), "vdd"), -0.3)):
         plan += [rail, (level(after / 2), level(-after / 2))]
+    for offset in (COMMON_MODE_RANGE, -COMMON_MODE_RANGE):
+        plan += range_segment(offset)
+        steps.append(len(plan) - 1)
     grounded = len(plan)
     plan += [("0", "0")] * 3
-    test_on = FIRST_SLOT + (grounded + 2) * CONVERSION + CHANGE + EXTENDED
-    stop = test_on + 5e-6
-    text = banner("function.sp", "function : whole sampler at 16 levels, a step, rail cases and test entry",
+    pauses = [(stopping_point(index) + number * EXTENDED, EXTENDED) for number, index in enumerate(steps)]
+    test_on = FIRST_SLOT + (grounded + 2) * CONVERSION + CHANGE + len(steps) * EXTENDED
+    stop = test_on + 3e-6
+    text = banner("function.sp", "function : whole sampler at 16 levels, steps, rail cases, common-mode range, test entry",
                   "function, settling, power and rail cases")
-    text += preamble()
+    text += "* The phase generator runs as event-driven gates (ts_top_events) to keep the\n"
+    text += "* run within the CI budget; function_logic.sp runs it as kit transistors.\n"
+    text += preamble("ts_top_events")
     text += "\n* ---------------------------------------------------------------- inputs\n"
     text += "* 2 warm-up conversions, 16 levels, a full-scale step held 5 us with CLK stopped,\n"
-    text += "* four rail cases each followed by an in-range sample, then both pins at 0 V and TEST\n"
-    text += "vsrcp    srcp 0\n" + pwl(held_levels([p for p, _ in plan], step, EXTENDED)) + "\n"
-    text += "vsrcn    srcn 0\n" + pwl(held_levels([n for _, n in plan], step, EXTENDED)) + "\n"
+    text += "* four rail cases each followed by an in-range sample, three levels and a held\n"
+    text += f"* step at each end of the input common-mode range (VDD/2 +/- {COMMON_MODE_RANGE} V),\n"
+    text += "* then both pins at 0 V and TEST\n"
+    text += "vsrcp    srcp 0\n" + pwl(held_levels([p for p, _ in plan], steps, EXTENDED)) + "\n"
+    text += "vsrcn    srcn 0\n" + pwl(held_levels([n for _, n in plan], steps, EXTENDED)) + "\n"
     text += "\n* ---------------------------------------------------------------- clock, reset and test\n"
-    text += clock(stop, [(stopping_point(step), EXTENDED)]) + "\n"
+    text += clock(stop, pauses) + "\n"
     text += f"vrst     rstsrc 0 pwl(0 0 {RELEASE * 1e9:.4f}n 0 {RELEASE * 1e9 + 1:.4f}n {{vdd}})\n"
     text += f"vtest    testsrc 0 pwl(0 0 {test_on * 1e9:.4f}n 0 {test_on * 1e9 + 1:.4f}n {{vdd}})\n"
     vectors = COMMON_VECTORS + [("atp", "v(atp)"), ("atn", "v(atn)"), ("testpin", "v(test)")]
@@ -180,8 +234,10 @@ def sfdr_deck():
     text += preamble("ts_top_events")
     text += "\n* ---------------------------------------------------------------- inputs\n"
     text += f"* {frequency / 1e3:.3f} kHz, bin {SINE_BIN} of {RECORD}, {amplitude:.4f} V peak on each pin\n"
-    text += f"vsrcp    srcp 0 sin({{vdd/2}} {amplitude:.6f} {frequency:.3f} 0 0 0)\n"
-    text += f"vsrcn    srcn 0 sin({{vdd/2}} {-amplitude:.6f} {frequency:.3f} 0 0 0)\n"
+    text += "* incm moves the input common mode, for runs at the ends of its range\n"
+    text += ".param incm = 0\n"
+    text += f"vsrcp    srcp 0 sin({{vdd/2+incm}} {amplitude:.6f} {frequency:.3f} 0 0 0)\n"
+    text += f"vsrcn    srcn 0 sin({{vdd/2+incm}} {-amplitude:.6f} {frequency:.3f} 0 0 0)\n"
     text += "\n* ---------------------------------------------------------------- clock, reset and test\n"
     text += clock(stop, []) + "\n"
     text += f"vrst     rstsrc 0 pwl(0 0 {RELEASE * 1e9:.4f}n 0 {RELEASE * 1e9 + 1:.4f}n {{vdd}})\n"
@@ -196,16 +252,21 @@ def stress_deck():
 
     devices = mosfets(HERE.parent / "cells/ts_top.spice", TOP, root=HERE.parent)
     nodes = sorted({node for device in devices for node in device[1:4] if node != "0"})
-    plan = [(level(0), level(0))]
-    for case in (("0", level(0)), (level(0), "0"), ("vdd", level(0)), (level(0), "vdd")):
-        plan += [case] * 2
+    # Each pin steps rail to rail in slot 12, inside the precharge kick of the
+    # input drivers, and each output swings to a rail and back to the middle.
+    middle = level(0)
+    plan = [(middle, middle), ("0", middle), ("vdd", middle), ("0", middle), (middle, middle),
+            (middle, "0"), (middle, "vdd"), (middle, "0"), (middle, middle),
+            ("0", "vdd"), ("vdd", "0"), ("0", "vdd"), (middle, middle)]
     stop = FIRST_SLOT + len(plan) * CONVERSION
-    text = banner("stress.sp", "stress : whole sampler with each pin at either rail",
+    text = banner("stress.sp", "stress : whole sampler with each pin stepped rail to rail",
                   "node voltages for the device stress check")
-    text += preamble()
+    text += "* The phase generator runs as event-driven gates (ts_top_events); the stress\n"
+    text += "* check covers the analog devices of ts_sampler.\n"
+    text += preamble("ts_top_events")
     text += "\n* ---------------------------------------------------------------- inputs\n"
-    text += "vsrcp    srcp 0\n" + pwl(held_levels([p for p, _ in plan], len(plan), 0.0)) + "\n"
-    text += "vsrcn    srcn 0\n" + pwl(held_levels([n for _, n in plan], len(plan), 0.0)) + "\n"
+    text += "vsrcp    srcp 0\n" + pwl(held_levels([p for p, _ in plan], [], 0.0)) + "\n"
+    text += "vsrcn    srcn 0\n" + pwl(held_levels([n for _, n in plan], [], 0.0)) + "\n"
     text += "\n* ---------------------------------------------------------------- clock, reset and test\n"
     text += clock(stop, []) + "\n"
     text += f"vrst     rstsrc 0 pwl(0 0 {RELEASE * 1e9:.4f}n 0 {RELEASE * 1e9 + 1:.4f}n {{vdd}})\n"
@@ -226,7 +287,8 @@ wrdata stress.txt {saves}
 
 
 def main():
-    for name, text in (("function.sp", function_deck()), ("sfdr.sp", sfdr_deck()), ("stress.sp", stress_deck())):
+    for name, text in (("function.sp", function_deck()), ("function_logic.sp", function_logic_deck()),
+                       ("sfdr.sp", sfdr_deck()), ("stress.sp", stress_deck())):
         (HERE / name).write_text(text)
 
 

@@ -12,7 +12,7 @@
 .param hold_op   = 0
 .param hold_gp   = 2.7
 .param hold_gn   = 2.7
-.param hold_ref  = 0.9
+.param hold_ref  = {vdd/2}
 .param hold_dp   = 0
 .param hold_dn   = 0
 
@@ -25,7 +25,7 @@ rsrcp    srcp  vinp 1k
 rsrcn    srcn  vinn 1k
 
 * ---------------------------------------------------------------- phases through kit buffers
-* A transient first tracks for 2.4 us and then holds for 437 ns, the time at
+* A transient first tracks for 2.3 us and then holds for 687.5 ns, the time at
 * which the ADC samples VOUT, so the hold levels are those that it sees. The
 * deck then sets hold_op to 1, which puts every phase at its hold level at
 * time zero, for the operating point.

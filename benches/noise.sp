@@ -5,8 +5,9 @@
 *
 * ngspice has no periodic noise analysis, so the held-sample noise is an
 * estimate: the output noise of the hold configuration integrated from 10 kHz
-* to 1 GHz, plus the kT/C noise sampled on Cs, sqrt(2kT/(beta Cs)) with
-* Cs = 1 pF and beta measured at 1 MHz as the top-plate share of the output.
+* to 1 GHz, plus the kT/C noise sampled on Cs, sqrt(2kT/(beta Cs)), with Cs
+* four times one MIM unit at this corner and beta measured at 1 MHz as the
+* top-plate share of the output.
 
 .include benches/hold.inc
 
@@ -14,9 +15,14 @@
 btemp    tdie 0 v=temper
 rtemp    tdie 0 1meg
 
+* ---------------------------------------------------------------- sampling capacitor at this corner
+* One Cs unit on its own, so the kT/C term uses the corner's MIM value
+vcsunit  csunit 0 dc 0 ac 1
+xcsunit  csunit 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
 .control
 * ---------------------------------------------------------------- hold levels
-tran 0.5n 3.04u 0 2n
+tran 0.5n 3.2885u 0 2n
 let last      = length(time) - 1
 let gp_hold   = v(ghp)[last]
 let gn_hold   = v(ghn)[last]
@@ -53,15 +59,16 @@ alter @viprn[acmag] = 1
 alter @viprn[acphase] = 180
 ac lin 1 1meg 1meg
 let beta = abs(v(topp) - v(topn)) / abs(v(voutp) - v(voutn))
+let cs_farad = 4 * abs(i(vcsunit)) / (2 * pi * 1e6)
 alter @viprp[acmag] = 0
 alter @viprn[acmag] = 0
-print beta
+print beta cs_farad
 
 * ---------------------------------------------------------------- noise
 noise v(voutp,voutn) vsrcp dec 20 10k 1g
 setplot noise2
 let amplifier_uv = 1e6 * onoise_total
-let ktc_uv = 1e6 * sqrt(2 * 1.380649e-23 * op1.kelvin / (ac1.beta * 1e-12))
+let ktc_uv = 1e6 * sqrt(2 * 1.380649e-23 * op1.kelvin / (ac1.beta * ac1.cs_farad))
 let noise_uv = sqrt(amplifier_uv^2 + ktc_uv^2)
 print amplifier_uv ktc_uv noise_uv
 .endc

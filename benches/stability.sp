@@ -7,7 +7,7 @@
 
 .control
 * ---------------------------------------------------------------- hold levels
-tran 0.5n 3.04u 0 2n
+tran 0.5n 3.2885u 0 2n
 let last      = length(time) - 1
 let gp_hold   = v(ghp)[last]
 let gn_hold   = v(ghn)[last]

@@ -42,18 +42,34 @@ xmpu   p    G    t    t    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 a
 * cascode at VDD keeps the discharge device within 1.98 V of G
 xmdc   G    VDD  x    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdn   x    ckb  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum: holds x at VDD while the switch is on, because a cascode source
+* left at VDD less a threshold puts G - x above 1.98 V with a pin at 1.98 V
+xmdp   x    ckb  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- compensation
 * 1 um: joins the compensation capacitor to the gate node with mpass
 xmcc   CC   p    t    t    sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum: charges about 20 fF to IN within the 470 ns window
+* minimum: charges Ccomp to IN within the 156 ns window of the hold drivers
 xmpre  IN   q    CC   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 30 fF: lifts q by about 0.75 VDD, enough for IN = 1.21 V at ss_cold, and keeps
-* the park cascode within 1.98 V with a pin at 1.98 V
+* 27 fF: lifts q by about 0.85 VDD, enough for IN = 1.21 V at ss_cold
 xcq    q    k    sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-* park q at IN while the switch is on; y is a cascode at t against the kicked q
+* Two PMOS diodes, each in its own well, bound q - IN to about 1.2 V at ff and
+* 2.2 V at ss, where the kick stays below them. They let q follow a pin that
+* falls during KICK, and an output that PHR pulls to CM after q was parked.
+* 0.84 um: follows a full-scale fall of IN within a few ns
+xmcl1  qcl  qcl  q    q    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmcl2  IN   IN   qcl  qcl  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* minimum: an NMOS diode holds q below VDD plus one threshold, so with a pin
+* at 1.98 V the park cascode mpk1 keeps its drain within 1.98 V of y. A PMOS
+* here would need its well at q, and VDD would forward-bias it while q parks.
+xmcl3  q    q    VDD  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* park q at IN outside KICK; y is a cascode at t against the kicked q
 xmpk1  q    t    y    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpk2  y    G    IN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The park also runs between the switch's turn-off and KICK, so the kick
+* starts from the present IN (a hold driver's output moves to CM on PHR), and
+* it catches q as KICK falls, which would otherwise kick q below ground.
+xmpk3  y    kb   IN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- wire loads (estimate)
 cwg    G    VSS  2f

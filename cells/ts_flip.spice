@@ -14,21 +14,26 @@ xcchn  CCHN CBHN sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 
 * ---------------------------------------------------------------- top-plate reset
 * In track the input current of Cs flows through these devices, so their
-* resistance at VCM adds to the source and sets the sampling delay. At ss_cold
-* they sit near threshold, where the resistance also follows the top-plate
-* voltage and distorts. The differential current takes the short.
-* 16 um at VCM: about 6.5 kohm at ss_cold, for the common mode only
-xrstp  TOPP PH1E VCM  VSS  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xrstn  TOPN PH1E VCM  VSS  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* 48 um: about 2 kohm at ss_cold, 1 kohm to the virtual middle on each side
-xshort TOPP PH1E TOPN VSS  sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=55.16 ps=82.74
+* resistance at VCM adds to the source and sets the sampling delay. The
+* differential current takes the short. All three sit in an isolated p-well
+* tied to VCM, because with the bulk at VSS they are below threshold at
+* ss_cold, where the resistance moves exponentially with VCM - VTH and the
+* 125 ns track leaves no room for it.
+* 16 um at VCM, for the common mode only
+xrstp  TOPP PH1E VCM  VCM  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xrstn  TOPN PH1E VCM  VCM  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* 48 um: 1 kohm or less to the virtual middle on each side at ss_cold.
+* Drain and source junctions are given equal shares, because an unequal pair
+* turns the moving output common mode into second harmonic.
+xshort TOPP PH1E TOPN VCM  sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=4 ad=8.70 as=8.70 pd=68.95 ps=68.95
 
 * ---------------------------------------------------------------- common-mode reference
 * Each bottom plate is copied onto 100 fF through a switch on the input
 * switch's own boosted gate. In hold the two copies and CMREF are joined, so
 * CMREF takes the sampled input common mode and the top plates stay at VCM for
-* any input common mode. In track CMREF is left alone and keeps the last
-* joined value, so the shorted outputs do not follow one input.
+* any input common mode. In track CMREF returns to VCM, so the shorted
+* outputs neither follow one input nor keep the common mode of a rail case,
+* at which the CMFB pairs have no gain.
 * The joints sit at the common mode, where a transmission gate is weak at
 * ss_cold, but 100 fF needs only a few hundred kohm.
 * minimum: boosted gate, so it passes the whole range
@@ -46,6 +51,8 @@ xjnn   cmn  PH2  CMREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xjnp   cmn  ph2b CMREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1 um: returns the reference to VCM in test mode
 xtref  CMREF TEST VCM VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um: returns the reference to VCM in track, a few fF in 125 ns
+xtrk   CMREF PH1E VCM VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- wire loads (estimate)
 cwhp   GHP  VSS  2f

@@ -82,9 +82,13 @@ The table lists the findings in the order they were raised.
      - M
      - Measured before the long benches were written (README, section on
        run time). Co-simulation of the gate netlist through d_cosim was tried
-       and dropped (design note ``doc/notes/cosim_time_step.rst``), so every
-       whole-circuit bench keeps the phase generator as transistors.
-     - CI wall time recorded in the README.
+       and dropped (design note ``doc/notes/cosim_time_step.rst``). The long
+       benches (``function``, ``sfdr``, ``offset``, ``stress``) run the same
+       gate netlist as event-driven XSPICE gates with kit buffers at the
+       boundary, and the short run ``function_logic.sp`` of the ``function``
+       bench keeps it as kit transistors for power, the phases' non-overlap
+       and one held sample.
+     - CI wall and CPU time recorded in the README.
 
 1.2 Minor findings
 ==================
@@ -167,3 +171,59 @@ The cases below came from a second reading of the plan.
      - See ts_ota. ``function`` ends with both pins at 0 V and then raises
        TEST; the row ``test_entry`` holds the output common mode 5 us later
        within 50 mV of VDD/2.
+
+1.4 Review of the changed phase timing
+======================================
+
+The track phase was shortened from six slots to two (PH1E high in slots 1
+and 2) and the hold moved to slot 5 (HOLD from slot 5 to slot 0, 687.5 ns),
+because the compensation residual near Nyquist is set by the time from the
+end of the precharge (the fall of PH2 at the middle of slot 0) to the
+sampling instant. That time fell from 406 ns to 156 ns. The changed plan was
+reviewed from the specification and the plan alone, by single-device
+operating points of the kit models and a numerical model of the sampling
+network built on them. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 5 30 19
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - T1
+     - ss_cold: a 15 um top-plate NMOS at VCM with its bulk at VSS has a
+       threshold of 0.90 V against VCM = 0.81 V and measures 10.3 kohm. In
+       that region the resistance moves exponentially with VCM - VTH, so
+       20 mV less overdrive (for example VDDA 40 mV above VDDD) took the
+       modelled SFDR from 91.4 dB to 39.9 dB with the 125 ns track.
+     - S
+     - The top-plate reset devices and the differential short of ts_flip
+       sit in an isolated p-well tied to VCM, which removes the body effect.
+       The model gave 103.5 dB with nominal and with 40 mV less overdrive.
+       The benches run VDDA and VDDD from one level.
+     - ``sfdr`` at ss_cold; ``function`` rows ``function`` and ``settling``
+       at every corner.
+   * - T2
+     - The Vgs spread at the sampling instants of the sine can approach the
+       40 mV of the static row if Cp grows to 40 fF against a 250 fF boot
+       capacitor, and the sfdr row alone cannot show whether the
+       compensation works (87.9 dB without Ccomp against 91.4 dB with it at
+       ss_cold in the model).
+     - M
+     - The sine's spread is printed for information only. The compensation
+       is judged on the static levels, where a planted precharge fault gives
+       a spread of several times the limit.
+     - ``switch`` row ``vgs_spread_core`` and its planted fault
+       ``compensation_precharge_ground``.
+
+The review found sound: the phase arithmetic (gaps of 31.25 ns and 93.75 ns,
+156.25 ns from the end of the precharge to the sampling instant), the
+residual factor of 0.47 of the amplitude at 484.375 kHz (1.16 with the old
+timing), the input switch at 1.21 V and ss_cold, the common-mode reference
+sampled on 100 fF (about 1.2 ns), every bootstrap and precharge window, hold
+settling at ss_cold with about 60 % margin, PHR and PH2 sharing their edges,
+the ADC sample 31.25 ns clear of the fall of PH2, and test mode, noise,
+offset and power, which the timing does not touch.

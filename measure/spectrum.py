@@ -26,6 +26,18 @@ def sfdr_db(samples, carrier_bin):
     return 10 * np.log10(power[carrier_bin] / max(spurs.max(), 1e-300))
 
 
+def harmonic_dbc(samples, carrier_bin, order):
+    """Level of a harmonic against the carrier, folded into the first Nyquist zone."""
+    samples = np.asarray(samples, dtype=float)
+    size = samples.size
+    folded = (order * carrier_bin) % size
+    folded = min(folded, size - folded)
+    if folded in (0, carrier_bin):
+        raise WaveError(f"harmonic {order} folds onto the carrier or DC")
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    return 10 * np.log10(max(power[folded], 1e-300) / power[carrier_bin])
+
+
 def figures(waves, carrier_bin):
     supply = float(np.median(waves["vdda"]))
     samples, _, falls = conversions(waves, supply).T
@@ -35,7 +47,12 @@ def figures(waves, carrier_bin):
     record = waves.at("voutp", falls) - waves.at("voutn", falls)
     vgs = np.concatenate([waves.at("gp", samples) - waves.at("botp", samples),
                           waves.at("gn", samples) - waves.at("botn", samples)])
-    return {"sfdr_db": sfdr_db(record, carrier_bin), "vgs_spread_sine_mv": 1e3 * np.ptp(vgs)}
+    return {
+        "sfdr_db": sfdr_db(record, carrier_bin),
+        "hd2_dbc": harmonic_dbc(record, carrier_bin, 2),
+        "hd3_dbc": harmonic_dbc(record, carrier_bin, 3),
+        "vgs_spread_sine_mv": 1e3 * np.ptp(vgs),
+    }
 
 
 def main(arguments):

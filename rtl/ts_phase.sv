@@ -71,8 +71,8 @@ module ts_phase (
             ph1e_q <= 1'b0;
             hold_q <= 1'b0;
         end else begin
-            ph1e_q <= (slot <= 4'd5);
-            hold_q <= (slot >= 4'd8 && slot != 4'd15);
+            ph1e_q <= (slot <= 4'd1);
+            hold_q <= (slot >= 4'd4 && slot != 4'd15);
         end
 
     // slot middles
@@ -82,9 +82,9 @@ module ts_phase (
             ph2_late_q <= 1'b0;
             phr_q      <= 1'b0;
         end else begin
-            ph1_late_q <= (slot >= 4'd1 && slot <= 4'd6);
-            ph2_late_q <= (slot >= 4'd9);
-            phr_q      <= (slot <= 4'd8);
+            ph1_late_q <= (slot >= 4'd1 && slot <= 4'd2);
+            ph2_late_q <= (slot >= 4'd5);
+            phr_q      <= (slot <= 4'd4);
         end
 
     // ------------------------------------------------------------------------

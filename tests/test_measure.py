@@ -64,6 +64,14 @@ def test_sfdr_takes_largest_spur_in_either_order(order):
     assert spectrum.sfdr_db(record, 31) == pytest.approx(70, abs=0.01)
 
 
+def test_harmonics_fold_to_their_bins():
+    index = np.arange(64)
+    record = np.sin(2 * np.pi * 31 * index / 64) + 1e-3 * np.cos(2 * np.pi * 62 * index / 64) \
+        + 1e-2 * np.sin(2 * np.pi * 93 * index / 64)
+    assert spectrum.harmonic_dbc(record, 31, 2) == pytest.approx(-60, abs=0.01)
+    assert spectrum.harmonic_dbc(record, 31, 3) == pytest.approx(-40, abs=0.01)
+
+
 def test_sfdr_wrong_carrier_fails():
     record = tone([31, 2], [0.7, 0.01])
     with pytest.raises(WaveError):
@@ -82,21 +90,48 @@ SLOT = 62.5e-9
 SUPPLY = 1.8
 
 
-def synthetic(errors, vgs, step_settle=0.3e-3, current=-50e-6):
-    """A run with 2 warm-up, 16 level, 1 extended and 8 rail-and-next conversions."""
+def logic_run(held_error=0.5e-3, current=-40e-6, gap=31.25e-9):
+    """The transistor-logic run: three conversions at +0.4 V, then CLK stopped in hold."""
+    time = np.arange(0, 4 * 16 * SLOT, SLOT / 20)
+    columns = {name: np.zeros_like(time) for name in ("ph1e", "ph1", "ph2", "hold", "voutp", "voutn")}
+    columns["srcp"], columns["srcn"] = np.full_like(time, 1.1), np.full_like(time, 0.7)
+    for index in range(4):
+        start = index * 16 * SLOT
+        stopped = index == 3
+        columns["ph1e"][(time >= start + SLOT) & (time < start + 3 * SLOT)] = SUPPLY
+        columns["ph1"][(time >= start + SLOT) & (time < start + 3.5 * SLOT)] = SUPPLY
+        columns["hold"][(time >= start + 5 * SLOT) & (stopped | (time < start + 16 * SLOT))] = SUPPLY
+        columns["ph2"][(time >= start + 5 * SLOT) & (stopped | (time < start + 17 * SLOT - gap))] = SUPPLY
+    columns["voutp"][:] = 0.9 + (0.4 + held_error) / 2
+    columns["voutn"][:] = 0.9 - (0.4 + held_error) / 2
+    columns["vdda"] = np.full_like(time, SUPPLY)
+    columns["vddd"] = np.full_like(time, SUPPLY)
+    columns["ivdda"] = np.full_like(time, current)
+    columns["ivddd"] = np.zeros_like(time)
+    columns["time"] = time
+    return Waves(columns)
+
+
+def synthetic(errors, vgs, step_settle=0.3e-3, range_errors=(0.0, 0.0)):
+    """2 warm-up, 16 levels, a held step, 8 rail-and-next conversions, two common-mode segments."""
     levels = np.linspace(-0.8, 0.8, 16)
     rails = [(0.0, 0.9), (0.9, 0.0), (1.8, 0.9), (0.9, 1.8)]
     plan = [(0.9, 0.9)] * 2 + [(0.9 + v / 2, 0.9 - v / 2) for v in levels] + [(0.5, 1.3)]
+    steps = [len(plan) - 1]
     for rail in rails:
         plan += [rail, (0.95, 0.85)]
+    for offset in (0.1, -0.1):
+        plan += [(0.9 + offset + v / 2, 0.9 + offset - v / 2) for v in (-0.8, 0.0, 0.8)]
+        plan += [(0.5 + offset, 1.3 + offset)]
+        steps.append(len(plan) - 1)
     extended = 5e-6
-    time = np.arange(0, (len(plan) + 1) * 16 * SLOT + extended, SLOT / 20)
+    time = np.arange(0, (len(plan) + 1) * 16 * SLOT + 3 * extended, SLOT / 20)
     names = ["ph1e", "ph1", "hold", "srcp", "srcn", "voutp", "voutn", "gp", "botp", "gn", "botn", "ccp", "vinp"]
     columns = {name: np.zeros_like(time) for name in names}
     start = 0.0
     for index, (pin_p, pin_n) in enumerate(plan):
-        sample, rise = start + 7 * SLOT, start + 9 * SLOT
-        fall = start + 16 * SLOT + (extended if index == 18 else 0)
+        sample, rise = start + 3 * SLOT, start + 5 * SLOT
+        fall = start + 16 * SLOT + (extended if index in steps else 0)
         track = (time >= start) & (time < start + 16 * SLOT)
         for name, value in (("srcp", pin_p), ("srcn", pin_n), ("vinp", pin_p), ("ccp", pin_p - 0.002),
                             ("botp", pin_p), ("botn", pin_n), ("gn", pin_n + 1.5),
@@ -105,15 +140,21 @@ def synthetic(errors, vgs, step_settle=0.3e-3, current=-50e-6):
         columns["ph1e"][(time >= start + SLOT) & (time < sample)] = SUPPLY
         columns["ph1"][(time >= start + SLOT) & (time < sample + SLOT / 2)] = SUPPLY
         columns["hold"][(time >= rise) & (time < fall)] = SUPPLY
-        held = pin_p - pin_n + (errors[index - 2] if 2 <= index < 18 else 0)
+        held = pin_p - pin_n
+        if 2 <= index < 18:
+            held += errors[index - 2]
+        elif steps[1] - 3 <= index < steps[1]:
+            held += range_errors[0]
+        elif steps[2] - 3 <= index < steps[2]:
+            held += range_errors[1]
         shown = (time >= rise) & (time < fall + SLOT)
         columns["voutp"][shown], columns["voutn"][shown] = 0.9 + held / 2, 0.9 - held / 2
-        if index == 18:
-            columns["voutp"][(time >= rise) & (time < rise + 8 * SLOT)] += step_settle
+        if index == steps[0]:
+            columns["voutp"][(time >= rise) & (time < rise + 12 * SLOT)] += step_settle
         start = fall
     columns["vdda"] = np.full_like(time, SUPPLY)
     columns["vddd"] = np.full_like(time, SUPPLY)
-    columns["ivdda"] = np.full_like(time, current)
+    columns["ivdda"] = np.zeros_like(time)
     columns["ivddd"] = np.zeros_like(time)
     columns["testpin"] = np.where(time > time[-1] - 3e-6, SUPPLY, 0.0)
     after = time > start + SLOT
@@ -134,8 +175,36 @@ def test_function_known_answers():
     assert result["ccomp_precharge_mv"] == pytest.approx(-2.0, abs=0.01)
     assert result["rail_sign_errors"] == 0
     assert result["rail_next_error_mv"] == pytest.approx(0, abs=0.01)
-    assert result["power_uw"] == pytest.approx(90, rel=1e-3)
     assert result["test_entry_cm_mv"] == pytest.approx(0, abs=0.01)
+    assert result["range_error_mv"] == pytest.approx(0, abs=0.01)
+    assert result["range_settling_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_logic_known_answers():
+    result = function.logic_figures(logic_run())
+    assert result["power_uw"] == pytest.approx(72, rel=1e-3)
+    assert result["phase_gap_ns"] == pytest.approx(31.25, abs=3.2)
+    assert result["logic_held_error_mv"] == pytest.approx(0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("gap", [-20e-9, 10e-9])
+def test_logic_gap_sign_and_size(gap):
+    assert function.logic_figures(logic_run(gap=gap))["phase_gap_ns"] == pytest.approx(gap * 1e9, abs=3.2)
+
+
+@pytest.mark.parametrize("high, low", [(2.0e-3, -0.7e-3), (-0.7e-3, 2.0e-3)])
+def test_function_range_worst_end_in_either_order(high, low):
+    result = function.figures(synthetic(np.zeros(16), np.full(16, 1.5), range_errors=(high, low)))
+    assert result["range_error_mv"] == pytest.approx(2.0, abs=0.01)
+    assert result["range_high_error_mv"] == pytest.approx(abs(high) * 1e3, abs=0.01)
+    assert result["range_low_error_mv"] == pytest.approx(abs(low) * 1e3, abs=0.01)
+
+
+def test_logic_needs_three_conversions():
+    waves = logic_run()
+    waves.columns["hold"][:] = 0
+    with pytest.raises(WaveError):
+        function.logic_figures(waves)
 
 
 @pytest.mark.parametrize("first, second", [(2.5e-3, -1.0e-3), (-1.0e-3, 2.5e-3)])
@@ -148,7 +217,7 @@ def test_function_worst_error_in_either_order(first, second):
 def test_function_sign_error_is_counted():
     waves = synthetic(np.zeros(16), np.full(16, 1.5))
     start = 20 * 16 * SLOT + 5e-6
-    wrong = (waves.time >= start - 7 * SLOT) & (waves.time < start + SLOT)
+    wrong = (waves.time >= start - 11 * SLOT) & (waves.time < start + SLOT)
     waves.columns["voutp"][wrong], waves.columns["voutn"][wrong] = 1.3, 0.5
     assert function.figures(waves)["rail_sign_errors"] == 1
 
@@ -183,9 +252,11 @@ def test_sustained_ignores_short_spike():
 def test_stress_worst_device_in_either_order(first, second):
     waves = stress_run(first, second)
     devices = [("a.m", "a.d", "a.g", "0", "0"), ("b.m", "b.d", "b.g", "0", "0")]
-    (steady, _), (edge, _) = stress.figures(waves, devices)
+    (steady, _), (edge, _), over = stress.figures(waves, devices)
     assert steady == pytest.approx(1.9, abs=1e-6)
     assert edge == pytest.approx(2.5, abs=1e-6)
+    assert {"a.m gs", "b.m ds"} <= {pair for pair, _, _ in over}
+    assert all(edge > stress.EDGE_LIMIT or steady > stress.STEADY_LIMIT for _, steady, edge in over)
 
 
 def test_stress_without_devices_fails():

@@ -35,11 +35,11 @@ module ts_phase_tb;
 
     function automatic int edge_half(int phase, bit rising);
         case (phase)
-            0: return rising ? at(1, START) : at(7, START);    // PH1E
-            1: return rising ? at(1, START) : at(7, MIDDLE);   // PH1
-            2: return rising ? at(9, START) : at(0, MIDDLE);   // PH2
-            3: return rising ? at(9, START) : at(0, START);    // HOLD
-            4: return rising ? at(0, MIDDLE) : at(9, START);   // PHR
+            0: return rising ? at(1, START) : at(3, START);    // PH1E
+            1: return rising ? at(1, START) : at(3, MIDDLE);   // PH1
+            2: return rising ? at(5, START) : at(0, MIDDLE);   // PH2
+            3: return rising ? at(5, START) : at(0, START);    // HOLD
+            4: return rising ? at(0, MIDDLE) : at(5, START);   // PHR
         endcase
         return 0;
     endfunction
@@ -250,8 +250,8 @@ module ts_phase_tb;
         step_and_drive(1'b1, 1'b0, 1);
         steps(2 * CONVERSION + 7);
 
-        // RST_N with CLK stopped in slot 7, PH1 and PHR high
-        clear_stopped(7, START, 1'b0, 1'b0);
+        // RST_N with CLK stopped in slot 3, PH1 and PHR high
+        clear_stopped(3, START, 1'b0, 1'b0);
         steps(6);
         step_and_drive(1'b1, 1'b0, 9000);
         steps(2 * CONVERSION);
