@@ -3,6 +3,7 @@
 * ota_hold.sp : ts_ota stability and settling in the hold phase
 * ----------------------------------------------------------------------------
 
+.lib benches/blocks/ota_corners.sp tt
 .include cells/ts_ota.spice
 
 * ----------------------------------------------------------------------------
@@ -15,11 +16,10 @@
 * CMREF offset from VCM, 0 here; the normal range is +/-0.1 V
 .param cmshift     = 0
 .param thold       = 1u
-.param tsample     = 400n
+.param tsample     = 687.5n
 .param textended   = 5u
-* Bias stand-in: the bias block's PTAT current, 2 uA at 27 C. ibias_scale is
-* its process spread (about 0.875 at ss, which gives 0.68x at ss, -40 C).
-.param ibias_scale = 1
+* Bias stand-in: a PTAT current, 2 uA at 27 C, scaled by ibias_scale of the
+* corner section to the current of ts_bias.
 .csparam thold     = {thold}
 .csparam tsample   = {tsample}
 .csparam textended = {textended}
@@ -76,11 +76,11 @@ vstepcmref   st_cmref    0           {vcm+cmshift}
 vstepvcm     st_vcm      0           {vcm}
 vstepinp     st_vinp     0           {vcm+swing}
 vstepinn     st_vinn     0           {vcm-swing}
-* phases with 0.5 to 1 ns edges: top plates open first, then the input
-* switches, then PHR falls as the hold switches close
+* phases with 0.5 to 1 ns edges: top plates open two slots before PH2, the
+* input switches half a slot later, then PHR falls as the hold switches close
 vstepphr     st_phr      0           pwl(0 {vdd} {thold} {vdd} {thold+0.5n} 0)
-vsteptop     st_ph1e     0           pwl(0 {vdd} {thold-60n} {vdd} {thold-59.5n} 0)
-vsteptrack   st_ph1      0           pwl(0 {vboot} {thold-30n} {vboot} {thold-29.5n} 0)
+vsteptop     st_ph1e     0           pwl(0 {vdd} {thold-125n} {vdd} {thold-124.5n} 0)
+vsteptrack   st_ph1      0           pwl(0 {vboot} {thold-93.75n} {vboot} {thold-93.25n} 0)
 vstephold    st_ph2      0           pwl(0 0 {thold} 0 {thold+1n} {vboot})
 xstepota     vdd 0 st_inp st_inn st_outp st_outn st_outp st_outn st_cmref st_ibias st_phr ts_ota
 
@@ -106,6 +106,7 @@ xstepldn     st_outn     0           sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * ----------------------------------------------------------------------------
 
 .control
+set num_threads=1
 op
 set opplot = $curplot
 let cm_offset_mv = 1000*((v(lp_outp)+v(lp_outn))/2-v(lp_cmref))

@@ -3,6 +3,7 @@
 * ota_test.sp : ts_ota test-mode follower stability and start from ground
 * ----------------------------------------------------------------------------
 
+.lib benches/blocks/ota_corners.sp tt
 .include cells/ts_ota.spice
 
 * ----------------------------------------------------------------------------
@@ -12,9 +13,8 @@
 .param vcm         = {vdd/2}
 .param trelease    = 2u
 .param tend        = 12u
-* Bias stand-in: the bias block's PTAT current, 2 uA at 27 C. ibias_scale is
-* its process spread (about 0.875 at ss, which gives 0.68x at ss, -40 C).
-.param ibias_scale = 1
+* Bias stand-in: a PTAT current, 2 uA at 27 C, scaled by ibias_scale of the
+* corner section to the current of ts_bias.
 .csparam trelease  = {trelease}
 .csparam tend      = {tend}
 .csparam vcm       = {vcm}
@@ -85,6 +85,7 @@ xclamptn     st_atn      st_clamp    0           0           sky130_fd_pr__nfet_
 * ----------------------------------------------------------------------------
 
 .control
+set num_threads=1
 op
 set opplot = $curplot
 let test_cm_mv = 1000*((v(lp_outp)+v(lp_outn))/2-v(cmref))

@@ -46,3 +46,10 @@ cancel the rest. The replica of the fixed loads is a 2 µA tail at the main
 tail's density with two 4/0.5 µm devices on INP and INN. The CMFB diode's 1 µA
 comes from a 1 µA tail with two 2/0.5 µm devices. The replicas add about
 12 fF to each input.
+
+5. Present design
+=================
+
+The common-mode feedback now sets part of the input pair's tail instead of
+driving loads beside the fixed ones (``ota_cmfb_speed.rst``), so the second
+replica for the CMFB diode was removed. The fixed loads keep their replica.
