@@ -12,7 +12,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic-test unit-test signoff test benches sfdr-typical layout-png crossed sfdr-mismatch sfdr-range clean
+.PHONY: all logic-test unit-test signoff test benches sfdr-typical layout-png crossed sfdr-mismatch sfdr-range compensation clean
 
 all: $(VENV)/ready $(BUILD)/ts_phase.spice $(BUILD)/ts_phase_events.spice build/layout/ts_core.gds
 
@@ -85,8 +85,9 @@ sfdr-typical: all
 # Each block's shortest bench at the crossings of process, supply,
 # temperature and passives that the specification's ranges allow.
 crossed: all
-	signoff sim sweeps/crossed.toml switch stability startup offset -j 4
-	$(PYTHON) scripts/crossed_table.py --out doc/crossed_corners.rst
+	signoff sim sweeps/crossed.toml switch stability startup offset -j 4 --out $(BUILD)/signoff/crossed
+	$(PYTHON) scripts/crossed_table.py --values $(BUILD)/signoff/crossed/spec/values.csv \
+		--out doc/crossed_corners.rst
 
 # The sfdr bench over five fixed mismatch seeds at tt.
 sfdr-mismatch: all
@@ -95,6 +96,15 @@ sfdr-mismatch: all
 # The sfdr bench at both ends of the input common-mode range.
 sfdr-range: all
 	signoff sim signoff/toughsampler.toml sfdr --corner ss_hot,ss_cold --at incm=-0.1,0.1 -j 4
+
+# The schematic core with and without Ccomp: static spread, SFDR, HD2, HD3
+# and the sine's Vgs spread at the sampling instants, at tt and ss_cold.
+compensation: all
+	mkdir -p $(BUILD)/sweeps
+	sed '/^xcc[pn] /d' cells/ts_core.spice > $(BUILD)/sweeps/ts_core_no_ccomp.spice
+	signoff sim sweeps/compensation.toml switch sfdr -j 4 --out $(BUILD)/signoff/compensation.with
+	signoff sim sweeps/compensation.toml switch sfdr -j 4 --out $(BUILD)/signoff/compensation.without \
+		-D core=$(BUILD)/sweeps/ts_core_no_ccomp.spice
 
 # ----------------------------------------------------------------------------
 # Housekeeping

@@ -227,3 +227,112 @@ sampled on 100 fF (about 1.2 ns), every bootstrap and precharge window, hold
 settling at ss_cold with about 60 % margin, PHR and PH2 sharing their edges,
 the ADC sample 31.25 ns clear of the fall of PH2, and test mode, noise,
 offset and power, which the timing does not touch.
+
+1.5 Cases of the landing review
+===============================
+
+The first landed design was read as netlists and waveforms, with short block
+simulations of ts_boot at ff_cold, the sfdr bench with the two Ccomp removed
+and with the top-plate short made symmetric, and a fresh clone tried with an
+empty HOME. The cases and their repairs are listed below. Figures are given
+in the README (section 2) with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 5 33 22
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - L1
+     - The kicked gate q of the precharge switch mpre (ts_boot) keeps the
+       level it was parked at, so a hold driver whose output PHR moves to
+       CM, or an input pin that steps during KICK, left q - IN at 2.2 V to
+       3.75 V at ff_cold.
+     - S
+     - q is parked at IN outside KICK as well (mpk3 on KB), so every kick
+       starts from the present input. Two PMOS diodes, each in its own well,
+       bound q - IN to about 1.2 V at ff, and an NMOS diode bounds q to VDD
+       plus a threshold. The stress bench steps each pin rail to rail in
+       slot 12, inside KICK, and lists every device over the limit.
+     - ``stress`` rows ``stress_steady`` and ``stress_edge``; ``switch`` row
+       ``vgs_spread_core`` for the precharge.
+   * - L2
+     - The discharge cascode mdc stood 2.07 V (2.57 V at turn-off) and the
+       park cascode mpk1 2.32 V with a pin at 1.98 V at ff_cold.
+     - S
+     - mdp holds the cascode source x at VDD while the switch is on (steady
+       Vds of mdc now about 1.7 V). The bounds of L1 keep mpk1 within
+       1.98 V. The turn-off edge of mdc is not repaired: with one cascode
+       gated at VDD its Vds starts at IN + VTH when G begins to fall, 2.8 V
+       with a pin at 1.98 V (``signoff/pending``).
+     - ``stress``.
+   * - L3
+     - After a rail case CMREF kept the rail's common mode through the next
+       track, where the CMFB had no gain at ss_cold: 39 mV on the next sample.
+     - S
+     - xtrk returns CMREF to VCM while PH1E is high.
+     - ``function`` row ``rail_recovery``.
+   * - L4
+     - The degenerated CMFB pairs gave a common-mode loop of 0.6 to 1.3 MHz,
+       so the held common mode was still settling when the ADC sampled, and
+       the hold configuration started CMREF at 0.9 V at every corner.
+     - S
+     - ts_ota averages the outputs with resistors and compares the average
+       with CMREF in one plain pair that sets part of the tail
+       (``doc/notes/ota_cmfb_speed.rst``), 2 to 3.9 MHz. The hold lasts
+       687.5 ns, and the hold configuration starts CMREF at VDD/2.
+     - ``stability`` rows ``stability_cm``, ``hold_op_stability``; ``noise``
+       row ``hold_op_noise``; ``benches/blocks/ota_cmfb.sp``.
+   * - L5
+     - The input common-mode range VDDA/2 +/- 0.1 V was never run at full
+       scale.
+     - S
+     - ``function`` holds three levels and a full-scale step at each end of
+       the range; ``make sfdr-range`` runs the sfdr bench there at ss_hot and
+       ss_cold.
+     - Rows ``range_error`` and ``range_settling``; ``doc/sweeps.rst``.
+   * - L6
+     - The long benches reached their operating point by ngspice's transient
+       fallback at ff_cold.
+     - M
+     - RST_N is low from time zero, and node sets put the bias core in its
+       working state and the top plates and CMREF near VDD/2. The long
+       benches use event-driven logic, whose registers start cleared.
+     - Every ``function``, ``sfdr`` and ``stress`` run.
+   * - L7
+     - The compensation cost linearity near Nyquist: with Ccomp the switch
+       Vgs at the sampling instants of the sine spread 27 mV at tt against
+       19.4 mV without.
+     - S
+     - The track phase was moved next to the end of the precharge (section
+       1.4): 156 ns instead of 406 ns from the end of the precharge to the
+       sampling instant.
+     - ``sfdr`` prints ``vgs_spread_sine_mv``, ``hd2_dbc``, ``hd3_dbc``;
+       ``make compensation`` compares the core with and without Ccomp.
+   * - L8
+     - The top-plate short put unequal junctions on TOPP and TOPN, which set
+       HD2 at three corners through the moving output common mode.
+     - S
+     - Equal junctions on both sides of the short, a core drawn with both
+       halves alike (the N half is the P half turned by 180 degrees), and
+       a common-mode loop that settles (L4).
+     - ``sfdr`` prints ``hd2_dbc``; ``make sfdr-mismatch``.
+   * - L9
+     - The review table and the README disagreed on which benches run
+       event-driven logic, ``make benches`` failed on a fresh clone, and the
+       kT/C term used a nominal 1 pF.
+     - M
+     - R7 corrected, ``make benches`` builds the phase generator first, and
+       the noise bench measures one MIM unit at its corner.
+     - ``noise``; ``make benches`` on a clean clone.
+   * - L10
+     - ``make test`` and ``make sfdr-typical`` failed on a fresh clone with
+       an empty HOME.
+     - M
+     - The Makefile builds the Python environment from
+       ``requirements.txt`` and puts it first on PATH for every step,
+       signoff's post commands too. ``.ci/run`` calls ``make test``.
+     - ``.ci/run`` on a clean clone.

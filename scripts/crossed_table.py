@@ -13,23 +13,21 @@ from pathlib import Path
 def main():
     parser = argparse.ArgumentParser(description="Write the crossed-corner results as a reStructuredText table.")
     parser.add_argument("--config", default="sweeps/crossed.toml")
-    parser.add_argument("--runs", default="build/signoff")
+    parser.add_argument("--values", default="build/signoff/crossed/spec/values.csv")
     parser.add_argument("--out", default="doc/crossed_corners.rst")
     arguments = parser.parse_args()
 
     config = tomllib.loads(Path(arguments.config).read_text())
-    name = Path(arguments.config).stem
     corners = [corner["name"] for corner in config["corner"]]
     rows = {row["name"]: row for row in config["spec"]}
 
+    table = Path(arguments.values)
+    if not table.is_file():
+        sys.exit(f"crossed_table: {table} is missing, run make crossed first")
     values = {}
-    for bench in config["bench"]:
-        table = Path(arguments.runs) / f"{name}.sim.{bench['name']}" / "spec" / "values.csv"
-        if not table.is_file():
-            sys.exit(f"crossed_table: {table} is missing, run make crossed first")
-        with table.open() as handle:
-            for record in csv.DictReader(handle):
-                values[(record["row"], record["where"])] = (float(record["value"]), record["netlist"])
+    with table.open() as handle:
+        for record in csv.DictReader(handle):
+            values[(record["row"], record["where"])] = (float(record["value"]), record["netlist"])
 
     lines = []
     for row_name, row in rows.items():
