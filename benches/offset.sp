@@ -39,6 +39,13 @@ xloadn   voutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 ctestp   atp 0 10p
 ctestn   atn 0 10p
 
+* ---------------------------------------------------------------- start
+* RST_N is low from time zero, so every phase register starts cleared. The
+* bias core is set near its working state, of its two, and the top plates and
+* CMREF, which only capacitors hold with every phase low, near VDD/2.
+.nodeset v(xsampler.xbias.nbias)=0.5 v(xsampler.xbias.pbias)={vdd-0.85}
++ v(xsampler.topp)={vdd/2} v(xsampler.topn)={vdd/2} v(xsampler.cmref)={vdd/2}
+
 * ---------------------------------------------------------------- clock, reset and test
 vclk     clkfree 0 pulse(0 {vdd} 20n 0.2n 0.2n 31.05n 62.5n)
 xclkbuf  clkfree 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
