@@ -309,7 +309,10 @@ in the README (section 2) with the run that made them.
      - S
      - The track phase was moved next to the end of the precharge (section
        1.4): 156 ns instead of 406 ns from the end of the precharge to the
-       sampling instant.
+       sampling instant. This did not mend the case: with Ccomp the sine's
+       spread is still 1.4 times the spread without at tt (21.4 mV against
+       15.4 mV) and SFDR 116.0 dB against 121.3 dB, so another term acts
+       through Ccomp (``doc/notes/compensation.rst``, section 4). Open.
      - ``sfdr`` prints ``vgs_spread_sine_mv``, ``hd2_dbc``, ``hd3_dbc``;
        ``make compensation`` compares the core with and without Ccomp.
    * - L8

@@ -58,3 +58,65 @@ When KICK falls, the edge couples through the overlap of the precharge
 switch and leaves the top of Ccomp 24 mV below the input at turn-on
 (``ccomp_precharge_mv``, tt). The offset is the same at every input level, so
 it moves Vgs by about 1 mV and not its spread.
+
+4. Near Nyquist
+===============
+
+The compensation balances the gate charge at turn-on. An input that moves
+between the end of the precharge and the sampling instant still moves Vgs,
+so the track phase was moved next to the end of the precharge: the sampling
+instant now comes 156 ns after PH2 falls instead of 406 ns. ``make
+compensation`` runs the ``switch`` and ``sfdr`` testbenches on the schematic
+core, once as designed and once with the two Ccomp deleted (a copy made by
+the Makefile), with the present ts_boot, ts_flip and ts_ota. The results are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, Ccomp
+     - tt, no Ccomp
+     - ss_cold, Ccomp
+     - ss_cold, no Ccomp
+   * - Vgs spread, 16 static levels
+     - 13.5 mV
+     - 26.4 mV
+     - 19.6 mV
+     - 23.1 mV
+   * - Vgs spread at the sampling instants of the sine
+     - 21.4 mV
+     - 15.4 mV
+     - 24.7 mV
+     - 12.5 mV
+   * - SFDR
+     - 116.0 dB
+     - 121.3 dB
+     - 89.8 dB
+     - 89.9 dB
+   * - HD2
+     - -135.8 dBc
+     - -138.1 dBc
+     - -95.5 dBc
+     - -95.5 dBc
+   * - HD3
+     - -116.0 dBc
+     - -121.3 dBc
+     - -90.3 dBc
+     - -90.2 dBc
+
+The compensation halves the static spread at tt. Near Nyquist it still does
+not help: with Ccomp the sine's spread is 1.4 times the spread without at
+tt, the same ratio as with the 406 ns of the first timing (27 mV against
+19.4 mV on the landed design), and 2 times at ss_cold. SFDR at ss_cold is
+set by other terms (HD2 and HD3 within 0.1 dB with and without Ccomp), and
+at tt both figures are more than 50 dB above the specification's 64 dB. The
+shorter time to the sampling instant therefore did not remove the mechanism,
+so the residual of the charge balance with a moving input is not the only
+term. Two candidates are open. The gate node keeps a memory of the
+bottom-plate level before turn-on, about 11 mV per volt of step
+(``core_layout.rst``), and near Nyquist the bottom plate comes from the
+previous held output, far from the new input. The NMOS diode that bounds the
+kicked precharge gate also leaves Ccomp up to 53 mV short of the input at
+the top of the range at ss_hot (``boot_stress.rst``). Both reach the
+sampling instant through the Ccomp path alone.

@@ -107,19 +107,23 @@ shared tail) as their load. The bottom plates float in hold. The figure is the
 larger over the two sides of the peak-to-peak Vgs at the fall of PH1E.
 
 The following table gives the figure at the four corners from
-``signoff run signoff/ts_core.toml`` (extracted core, SIGNOFF PASS).
+``signoff run signoff/ts_core.toml`` (extracted core, SIGNOFF PASS), with
+ts_boot as it stands after the stress repairs (``boot_stress.rst``). The
+first cut of the layout, with the ts_boot of the first landing, gave 11.26,
+17.48, 17.02 and 5.19 mV.
 
 ========  ==============  ===========  ======
 Corner    vgs_spread_mv   vgs_min_v    Limit
 ========  ==============  ===========  ======
-tt        11.26           1.560        40
-ss_cold   17.48           1.422        40
-ss_hot    17.02           1.417        40
-ff_cold   5.19            1.696        40
+tt        10.82           1.578        40
+ss_cold   17.29           1.434        40
+ss_hot    18.90           1.431        40
+ff_cold   3.36            1.719        40
 ========  ==============  ===========  ======
 
-The same testbench on the schematic core (``signoff sim signoff/ts_core.toml
-switch --corner tt --schematic``) gives 14.1 mV at tt. Apart from the first
+The same testbench on the schematic core with the first ts_boot (``signoff
+sim signoff/ts_core.toml switch --corner tt --schematic``) gave 14.1 mV at
+tt. Apart from the first
 level, Vgs rises with the input on both cores, so Ccomp is slightly larger
 than the gate-node parasitics that it balances. A trial outside the
 repository with Ccomp drawn at 2.25 um gave 5.4 mV at tt on the extracted
