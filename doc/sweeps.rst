@@ -1,0 +1,78 @@
+.. ----------------------------------------------------------------------------
+.. sweeps.rst : results of the sweeps outside CI
+.. ----------------------------------------------------------------------------
+
+==========================
+Sweeps outside sign-off
+==========================
+
+The sweeps below are make targets that CI does not run. Their
+configurations are in ``sweeps/``, so the locked corners of sign-off stay as
+they are. Every figure comes from the schematic cells with ts_core extracted
+from its layout, on the revision that this file was committed with.
+
+1. Crossed corners
+==================
+
+``make crossed`` runs the shortest testbench of each block once at each
+crossing of process, supply, temperature and passives that the
+specification's ranges allow: fast and hot at low supply (ff_hot_low: ff,
+1.62 V, 85 C, resistors and capacitors low), slow and cold at high supply
+(ss_cold_high: ss, 1.98 V, -40 C, high), and passives against transistors
+(ss with resistors and capacitors low, ff with them high, at -40 C and
+85 C). The testbenches are ``switch`` (ts_boot and the extracted ts_core),
+``stability`` (ts_ota and ts_flip in hold), ``startup`` (ts_bias) and
+``offset`` with nominal devices (ts_testsw and test mode). The command was
+``make crossed`` (``signoff sim sweeps/crossed.toml switch stability startup
+offset``), and the table is written by ``scripts/crossed_table.py``.
+
+Every row is met at every crossing, so no crossing is kept as an own row.
+The smallest margins are the hold operating point at ff_hot_low (9.0 mV
+against 10 mV), the static Vgs spread at ff_hot_low (27.7 mV against 40 mV)
+and the test-mode phase margin at ss_rc_low_cold (55.5 degrees against 45).
+
+.. include:: crossed_corners.rst
+
+2. SFDR over mismatch
+=====================
+
+``make sfdr-mismatch`` runs the sfdr testbench at tt over five fixed
+mismatch seeds of the kit's statistical models (``signoff sim
+sweeps/sfdr_mismatch.toml sfdr``), because the symmetry of the two halves
+sets the even harmonics. The results are given in the following table.
+
+====== ========= ========== ========== ====================
+Sample SFDR (dB) HD2 (dBc)  HD3 (dBc)  Sine Vgs spread (mV)
+====== ========= ========== ========== ====================
+1      113.3     -122.9     -113.3     26.2
+2      111.6     -124.5     -111.6     23.1
+3      114.2     -127.6     -114.2     25.7
+4      113.0     -125.3     -113.0     24.7
+5      112.4     -125.1     -112.4     24.2
+====== ========= ========== ========== ====================
+
+HD2 stays below -122 dBc, so mismatch of this size does not set SFDR at tt.
+
+3. Ends of the input common-mode range
+======================================
+
+``make sfdr-range`` runs the sfdr testbench with the input common mode
+0.1 V below and above VDDA/2 at ss_hot and ss_cold (``signoff sim
+signoff/toughsampler.toml sfdr --corner ss_hot,ss_cold --at
+incm=-0.1,0.1``). The results are given in the following table.
+
+========= ======== ========= ========== ========== ====================
+Corner    incm (V) SFDR (dB) HD2 (dBc)  HD3 (dBc)  Sine Vgs spread (mV)
+========= ======== ========= ========== ========== ====================
+ss_cold   -0.1     91.8      -99.1      -93.2      23.3
+ss_cold   +0.1     79.6      -83.5      -80.1      23.6
+ss_hot    -0.1     93.3      -126.3     -93.3      32.1
+ss_hot    +0.1     66.9      -99.5      -66.9      34.1
+========= ======== ========= ========== ========== ====================
+
+Every case meets the 64 dB of the specification, but the high end of the
+range at ss_hot keeps only 2.9 dB of margin. There the high output reaches
+1.31 V from a 1.62 V supply and the output drivers run short of headroom,
+which shows as HD3. The function testbench sees the same corner as its
+largest held error at the ends of the range (2.7 mV against 3.125 mV, row
+``range_error``).
