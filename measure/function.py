@@ -159,7 +159,7 @@ def figures(waves):
     common = (waves["voutp"][-1] + waves["voutn"][-1]) / 2
     entry = abs(common - supply / 2)
 
-    results = {
+    return {
         "held_error_mv": 1e3 * held_error,
         "vgs_spread_mv": 1e3 * spread,
         "vgs_min_v": float(min(vgs_p.min(), vgs_n.min())),
@@ -173,7 +173,6 @@ def figures(waves):
         "range_low_error_mv": 1e3 * range_errors[1],
         "test_entry_cm_mv": 1e3 * entry,
     }
-    return results
 
 
 def main(arguments):
