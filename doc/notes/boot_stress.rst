@@ -59,6 +59,14 @@ the switch is on (attempt 1) did not change that. A cure needs G lowered
 before x falls, for example by letting the boot capacitor's bottom plate
 fall first, which changes the turn-off sequence of the driver.
 
+With the present amplifier the steady figure is 2.13 V, and it comes from
+ts_flip, not ts_boot. A pin stepped to 1.98 V makes the bottom plates jump at
+the start of track, the top plates follow, and the reset devices pull the
+VCM divider from 0.99 V to 1.38 V. CMREF, returned towards that VCM by xtrk,
+is pushed above VDD and held at 2.13 V by the drain junction of the joining
+PMOS for about 0.5 us. A VCM that the top plates cannot move, or a CMREF
+reset that does not go through VCM, would remove it.
+
 The held output, the Vgs spread and SFDR were rerun after attempt 3 at every
 corner (README, section 2). The Ccomp precharge at the highest level is
 53 mV short of the input at ss_hot, because the NMOS diode bounds q at
