@@ -33,7 +33,7 @@ xshort TOPP PH1E TOPN VCM  sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=4 ad=8.70 as=8
 * CMREF takes the sampled input common mode and the top plates stay at VCM for
 * any input common mode. In track CMREF returns to VCM, so the shorted
 * outputs neither follow one input nor keep the common mode of a rail case,
-* at which the CMFB pairs have no gain.
+* at which the CMFB has no gain.
 * The joints sit at the common mode, where a transmission gate is weak at
 * ss_cold, but 100 fF needs only a few hundred kohm.
 * minimum: boosted gate, so it passes the whole range
