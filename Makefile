@@ -76,7 +76,7 @@ test: unit-test signoff
 sfdr-typical: all
 	signoff sim signoff/toughsampler.toml sfdr --corner tt
 	$(PYTHON) scripts/plot_spectrum.py $(BUILD)/signoff/toughsampler.sim.sfdr/spec/sfdr/tt/sfdr.txt \
-		doc/sfdr_tt.png --title "tt, schematic"
+		doc/sfdr_tt.png --title "tt, schematic with the extracted core"
 
 # ----------------------------------------------------------------------------
 # Sweeps outside CI, recorded in doc/sweeps.rst
@@ -95,7 +95,8 @@ sfdr-mismatch: all
 
 # The sfdr bench at both ends of the input common-mode range.
 sfdr-range: all
-	signoff sim signoff/toughsampler.toml sfdr --corner ss_hot,ss_cold --at incm=-0.1,0.1 -j 4
+	signoff sim signoff/toughsampler.toml sfdr --corner ss_hot,ss_cold --at incm=-0.1,0.1 -j 4 \
+		--out $(BUILD)/signoff/sfdr-range
 
 # The schematic core with and without Ccomp: static spread, SFDR, HD2, HD3
 # and the sine's Vgs spread at the sampling instants, at tt and ss_cold.

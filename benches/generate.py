@@ -140,7 +140,6 @@ COMMON_VECTORS = [
 ]
 
 
-
 def level(offset):
     return f"vdd/2{offset:+.6f}" if offset else "vdd/2"
 
@@ -178,10 +177,8 @@ def function_logic_deck():
     text += clock(stop, [(halt, stop - halt)]) + "\n"
     text += f"vrst     rstsrc 0 pwl(0 0 {RELEASE * 1e9:.4f}n 0 {RELEASE * 1e9 + 1:.4f}n {{vdd}})\n"
     text += "vtest    testsrc 0 0\n"
-    vectors = [("vdda", "v(vdda)"), ("vddd", "v(vddd)"), ("ivdda", "i(vdda)"), ("ivddd", "i(vddd)"),
-               ("hold", "v(hold)"), ("ph1e", "v(xdut.ph1e)"), ("ph1", "v(xdut.ph1)"), ("ph2", "v(xdut.ph2)"),
-               ("srcp", "v(srcp)"), ("srcn", "v(srcn)"), ("voutp", "v(voutp)"), ("voutn", "v(voutn)")]
-    text += control("function_logic", vectors, stop)
+    supplies_and_pins = [vector for vector in COMMON_VECTORS if not vector[1].startswith("v(xdut.xsampler")]
+    text += control("function_logic", supplies_and_pins + [("ph2", "v(xdut.ph2)")], stop)
     return text
 
 

@@ -36,7 +36,7 @@ def voltage(waves, node):
     return np.zeros_like(waves.time) if node == "0" else waves[f"v({node})"]
 
 
-def figures(waves, devices, steady_limit=STEADY_LIMIT, edge_limit=EDGE_LIMIT):
+def figures(waves, devices):
     """Worst sustained and worst edge stress, and every terminal pair over a limit."""
     worst_steady, worst_edge = (0.0, ""), (0.0, "")
     over = []
@@ -47,7 +47,7 @@ def figures(waves, devices, steady_limit=STEADY_LIMIT, edge_limit=EDGE_LIMIT):
             steady, edge = sustained(waves.time, magnitude), float(magnitude.max())
             worst_steady = max(worst_steady, (steady, f"{name} {label}"))
             worst_edge = max(worst_edge, (edge, f"{name} {label}"))
-            if steady > steady_limit + RESOLUTION or edge > edge_limit + RESOLUTION:
+            if steady > STEADY_LIMIT + RESOLUTION or edge > EDGE_LIMIT + RESOLUTION:
                 over.append((f"{name} {label}", steady, edge))
     if not devices:
         raise WaveError("no device to check")

@@ -27,7 +27,7 @@ def main():
     values = {}
     with table.open() as handle:
         for record in csv.DictReader(handle):
-            values[(record["row"], record["where"])] = (float(record["value"]), record["netlist"])
+            values[(record["row"], record["where"])] = float(record["value"])
 
     lines = []
     for row_name, row in rows.items():
@@ -37,7 +37,7 @@ def main():
             if (row_name, corner) not in values:
                 cells.append("not run")
                 continue
-            value, _ = values[(row_name, corner)]
+            value = values[(row_name, corner)]
             missed = ("max" in row and value > row["max"]) or ("min" in row and value < row["min"])
             cells.append(f"{value:.4g}" + (" missed" if missed else ""))
         lines.append([row["about"], f"{limit} {row.get('unit', '')}".strip()] + cells)
