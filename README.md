@@ -75,7 +75,7 @@ the sampling instant. TEST or RST_N clears every phase asynchronously.
 The table below gives the worst figure of each row over the corners tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold
 (1.98 V, -40 C), with mismatch where the row asks for it. It was printed by
-the clean-clone run of `.ci/run` on commit 5970424 (`signoff run
+the clean-clone run of `.ci/run` on commit d273ca5 (`signoff run
 signoff/toughsampler.toml`, verdict SIGNOFF OPEN). Every testbench simulates
 ts_core as extracted from its layout (capacitance only) and the other cells
 from their schematics with estimated wire loads. signoff labels such a row "on the schematic", because the other
@@ -210,10 +210,10 @@ for power, the phases' non-overlap and one held sample). Both instances in
 one deck cost about five times more, because the transistor logic stays in
 the matrix after its clock stops.
 
-The clean-clone run of `.ci/run` on commit 5970424 took 23 min 44 s of wall
-time on 8 cores and 161 min of CPU (user and system time of the whole run,
+The clean-clone run of `.ci/run` on commit d273ca5 took 22 min 43 s of wall
+time on 8 cores and 151 min of CPU (user and system time of the whole run,
 from `/usr/bin/time`), with an empty HOME. On a 2-core machine the same CPU
-time needs about 81 min. The sweeps outside CI took 5 min (`make crossed`)
+time needs about 76 min. The sweeps outside CI took 5 min (`make crossed`)
 and about 25 min each (`make sfdr-mismatch`, `make sfdr-range`) with other
 runs beside them.
 
