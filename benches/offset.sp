@@ -108,4 +108,7 @@ meas ac test_ugf when gain_dm=1 fall=1
 meas ac test_phase find phase_dm at=test_ugf
 let test_pm_deg = 180 + test_phase
 print test_pm_deg
+set wr_singlescale
+set wr_vecnames
+wrdata loop_test.txt gain_dm phase_dm
 .endc

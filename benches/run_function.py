@@ -8,26 +8,11 @@ A command bench of signoff: the two decks are joined to $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and simulated side by side in $SIGNOFF_DIR.
 """
 
-import os
-import re
-import subprocess
 import sys
-from pathlib import Path
 
-ROOT = Path.cwd()
+from spice_runs import ROOT, corner_files, join, run_all
+
 DECKS = ("function", "function_logic")
-SPICE_INIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set numdgt=10
-"""
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"run_function: {name} is not set; run this through signoff")
-    return Path(value)
 
 
 def hierarchy(folder):
@@ -45,41 +30,12 @@ def hierarchy(folder):
     return path
 
 
-def deck(name, folder, header, netlist, top):
-    text = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    body = [re.sub(r"^\.include cells/ts_top\.spice$", f".include {top}", line) for line in text[1:]]
-    joined = [text[0], f".include {header}", f".include {netlist}", f".include {kit}"] + body
-    path = folder / f"{name}.run.sp"
-    path.write_text("\n".join(joined) + "\n")
-    return path
-
-
 def main():
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = environment("SIGNOFF_DIR")
-    (folder / ".spiceinit").write_text(SPICE_INIT)
+    header, netlist, folder = corner_files()
     top = hierarchy(folder)
-
-    runs = {}
-    for name in DECKS:
-        path = deck(name, folder, header, netlist, top)
-        log = open(folder / f"{name}.log", "w")
-        runs[name] = (subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)}),
-                      log)
-    failed = []
-    for name, (process, log) in runs.items():
-        process.wait()
-        log.close()
-        text = (folder / f"{name}.log").read_text(errors="replace")
-        if process.returncode != 0 or re.search(r"^(Error|Fatal)|simulation\(s\) aborted", text, re.MULTILINE):
-            failed.append(name)
-        if not (folder / f"{name}.txt").is_file():
-            failed.append(name)
-    if failed:
-        sys.exit(f"run_function: {', '.join(sorted(set(failed)))} failed, see the logs in {folder}")
+    decks = {name: join(name, folder, header, netlist, [(r"^\.include cells/ts_top\.spice$", f".include {top}")])
+             for name in DECKS}
+    run_all(DECKS, folder, decks, {name: [f"{name}.txt"] for name in DECKS})
 
     sys.path.insert(0, str(ROOT))
     from measure.function import main as measure

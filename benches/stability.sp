@@ -61,6 +61,9 @@ let pm_dm_deg = 180 + phase_at_ugf_dm
 let a0_dm_db = db(gain_dm[0])
 let ugf_dm_mhz = ugf_dm / 1e6
 print pm_dm_deg ugf_dm_mhz a0_dm_db
+set wr_singlescale
+set wr_vecnames
+wrdata loop_hold.txt gain_dm phase_dm
 
 * ---------------------------------------------------------------- common-mode loop
 alter @iiprp[acmag] = 0

@@ -1,0 +1,91 @@
+* model_ota : open-loop amplifier transfer, gain, slew and noise for the model
+* ----------------------------------------------------------------------------
+* model_ota.sp : amplifier and bias in hold, for the model's parameters
+* ----------------------------------------------------------------------------
+*
+* The amplifier is opened: its inputs are driven at the hold common mode and
+* its outputs carry the load of the next stage and of the flipped sampling
+* capacitors. measure/model_fit.py reads the "dc", "ac", "slew" and "noise"
+* lines and the transfer written to model_ota_dc.txt.
+
+* ---------------------------------------------------------------- supplies
+vdda     vdda  0 {vdd}
+vref     cmref 0 {vdd/2}
+vphr     phr   0 0
+
+* ---------------------------------------------------------------- inputs at the hold common mode
+vincm    incm  0 dc {vdd/2}
+vid      vid   vstep dc 0 ac 0
+* 0.2 V differential step for the slew rate, zero in the DC and AC runs
+vstep    vstep 0 pulse(0 0.2 20n 1n 1n 1 2)
+einp     inp   incm vid 0 0.5
+einn     inn   incm vid 0 -0.5
+vcmac    inp_ac 0 dc 0 ac 0
+
+* ---------------------------------------------------------------- amplifier and its bias
+xota     vdda 0 inp inn outp outn outp outn cmref ibota phr ts_ota
+xbias    vdda 0 vcm ibota ts_bias
+
+* ---------------------------------------------------------------- loads
+* next-stage sampling capacitor, 1 pF, and one Cs unit in four for the
+* flipped capacitor's share seen from the output in hold
+xloadp   outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xloadn   outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xflipp   outp 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xflipn   outn 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+.nodeset v(xbias.nbias)=0.5 v(xbias.pbias)={vdd-0.85}
+
+.options reltol=1e-5 abstol=1e-14
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------- transfer
+op
+let halfvdd = v(incm)
+echo dc offset_out $&v(outp) $&v(outn)
+dc vid -0.4m 0.4m 2u
+set wr_singlescale
+set wr_vecnames
+wrdata model_ota_dc.txt v(outp) v(outn)
+
+* ---------------------------------------------------------------- common mode to differential
+setplot op1
+let cmhigh = halfvdd + 0.05
+alter vincm dc = $&cmhigh
+op
+let dm_high = v(outp) - v(outn)
+let cm_high = (v(outp) + v(outn)) / 2
+setplot op1
+alter vincm dc = $&halfvdd
+alter vref dc = $&cmhigh
+op
+let dm_ref = v(outp) - v(outn)
+let cm_ref = (v(outp) + v(outn)) / 2
+echo dc cm_to_dm $&op2.dm_high $&op2.cm_high $&dm_ref $&cm_ref $&op1.v(outp) $&op1.v(outn)
+setplot op1
+alter vref dc = $&halfvdd
+
+* ---------------------------------------------------------------- open-loop gain and input capacitance
+alter @vid[acmag] = 1
+ac dec 20 1k 1g
+let gain = (v(outp) - v(outn))
+let cin = abs(imag(i(einp))) / (pi * frequency)
+wrdata model_ota_ac.txt real(gain) imag(gain) cin
+destroy
+
+* ---------------------------------------------------------------- noise, referred to the differential input
+noise v(outp,outn) vid dec 20 1k 1g
+setplot previous
+wrdata model_ota_noise.txt inoise_spectrum
+destroy all
+alter @vid[acmag] = 0
+
+* ---------------------------------------------------------------- slew
+tran 0.1n 200n
+let vod = v(outp) - v(outn)
+let rate = deriv(vod)
+let rise = vecmax(rate)
+echo slew $&rise
+echo done
+.endc
