@@ -12,7 +12,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic-test unit-test signoff test benches sfdr-typical layout-png crossed sfdr-mismatch sfdr-range compensation clean
+.PHONY: all logic-test unit-test signoff test benches sfdr-typical layout-png datasheet crossed sfdr-mismatch sfdr-range compensation clean
 
 all: $(VENV)/ready $(BUILD)/ts_phase.spice $(BUILD)/ts_phase_events.spice build/layout/ts_core.gds
 
@@ -44,6 +44,17 @@ $(BUILD)/ts_phase_events.spice: $(BUILD)/ts_phase.spice scripts/phase_events.py
 # look for the GDS.
 build/layout/ts_core.gds: layout/ts_core.tcl
 	$(MAGIC) layout/ts_core.tcl
+
+# The datasheet's characteristics table and curves, from the runs of
+# make signoff, make sfdr-mismatch, make crossed and make compensation.
+datasheet: $(VENV)/ready
+	$(PYTHON) scripts/datasheet_table.py --run $(BUILD)/signoff/toughsampler/spec/values.csv \
+		--core $(BUILD)/signoff/ts_core/spec/values.csv \
+		--mismatch $(BUILD)/signoff/sfdr_mismatch.sim.sfdr/spec/values.csv \
+		--crossed $(BUILD)/signoff/crossed/spec/values.csv --out doc/datasheet_characteristics.rst
+	$(PYTHON) scripts/datasheet_curves.py --run $(BUILD)/signoff/toughsampler --core $(BUILD)/signoff/ts_core \
+		--with-ccomp $(BUILD)/signoff/compensation.with --without-ccomp $(BUILD)/signoff/compensation.without \
+		--out doc
 
 layout-png: build/layout/ts_core.gds
 	$(PYTHON_EXE) layout/ts_core_png.py $< doc/ts_core_layout.png
@@ -99,12 +110,13 @@ sfdr-range: all
 		--out $(BUILD)/signoff/sfdr-range
 
 # The schematic core with and without Ccomp: static spread, SFDR, HD2, HD3
-# and the sine's Vgs spread at the sampling instants, at tt and ss_cold.
+# and the sine's Vgs spread at the sampling instants, at tt and ss_cold, on
+# the transistors and on the model.
 compensation: all
 	mkdir -p $(BUILD)/sweeps
 	sed '/^xcc[pn] /d' cells/ts_core.spice > $(BUILD)/sweeps/ts_core_no_ccomp.spice
-	signoff sim sweeps/compensation.toml switch sfdr -j 4 --out $(BUILD)/signoff/compensation.with
-	signoff sim sweeps/compensation.toml switch sfdr -j 4 --out $(BUILD)/signoff/compensation.without \
+	signoff sim sweeps/compensation.toml switch sfdr model -j 4 --out $(BUILD)/signoff/compensation.with
+	signoff sim sweeps/compensation.toml switch sfdr model -j 4 --out $(BUILD)/signoff/compensation.without \
 		-D core=$(BUILD)/sweeps/ts_core_no_ccomp.spice
 
 # ----------------------------------------------------------------------------

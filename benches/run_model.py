@@ -189,6 +189,8 @@ def evaluate(folder, vdd, kelvin):
             "sfdr_long_low_db": long_figures["long_low"],
             "vgs_spread_sine_mv": 1e3 * np.ptp(compare[:, 1:]),
             "tau_track_ps": 1e12 * track["halves"]["p"]["tau_middle"],
+            "tau_fit_error_ps": 1e12 * max(half["tau_error"] for half in track["halves"].values()),
+            "vgs_fit_error_mv": 1e3 * max(half["vgs_fit_error"] for half in switch.values()),
             "unity_mhz": 1e-6 * amplifier["unity_hz"],
             "slew_v_per_us": 1e-6 * amplifier["slew"],
             "dc_gain_db": 20 * math.log10(amplifier["dc_gain"]),

@@ -339,3 +339,42 @@ in the README (section 2) with the run that made them.
        ``requirements.txt`` and puts it first on PATH for every step,
        signoff's post commands too. ``.ci/run`` calls ``make test``.
      - ``.ci/run`` on a clean clone.
+
+1.6 Cases found by the model
+============================
+
+The model was compared with the transistors at every corner, and the
+transistor sfdr testbench was run again at tt with reltol 1e-5 and at ss_cold
+with the top plates saved. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 5 33 22
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Status
+     - Covered by
+   * - D1
+     - At ss_cold the top plates' common mode does not settle in the 125 ns
+       of track. It keeps part of the hold level and of a kick that depends
+       on the squares of the present and previous samples, and varies by
+       84 mV over the sfdr record. The short's resistance follows it, so the
+       differential top-plate voltage carries a third harmonic of -89 dBc
+       at the sampling instant, which sets SFDR (86.9 dB at ss_cold, 82.7 dB
+       at ss_hot).
+     - M
+     - Open. SFDR meets 64 dB with 18.7 dB of margin at worst. A stronger
+       common-mode reset of the top plates, or a reset to the hold level,
+       would remove it; the model does not carry it
+       (``doc/notes/model.rst``, section 4).
+     - ``sfdr`` at every corner.
+   * - D2
+     - The tracking term of the model, from small-signal time constants, is
+       about 10 dB below the transistors' bottom-plate third harmonic at tt
+       (-116.6 dBc at reltol 1e-5, the same within 0.7 dB at reltol 1e-4).
+     - S
+     - Open. The model meets the 3 dB goal at tt through the sum of its
+       terms, and its Vgs spread agrees within 2 mV.
+     - ``model`` at tt against ``sfdr_typical``.

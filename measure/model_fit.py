@@ -225,7 +225,6 @@ def fit_switch(waves, vdd):
             "tau_precharge": follow_lag / RAMP_SLOPE,
             "injection": injection[::-1],
             "jump_vgs": jump_vgs,
-            "vgs_spread": float(np.ptp(static_vgs)),
         }
     return halves
 

@@ -9,6 +9,39 @@
 // offsets from VDD/2; each half is expanded in its own pin's offset.
 
 // ============================================================================
+// Seeded noise
+// ============================================================================
+
+// Unit normal draws, Box-Muller on an xorshift stream that each block owns.
+// The state lives in an object, because $dist_normal and a function that
+// updates its state through an inout argument both gave the same draw at
+// every call inside a clocked block in the installed Verilator 5.046.
+package ts_sampler_noise;
+
+    class normal_source;
+        int unsigned state;
+
+        function new(int unsigned seed);
+            state = seed * 32'd2654435761 + 32'd1;
+        endfunction
+
+        function real uniform();
+            state = state ^ (state << 13);
+            state = state ^ (state >> 17);
+            state = state ^ (state << 5);
+            return ($itor(state) + 1.0) / 4294967297.0;
+        endfunction
+
+        function real draw();
+            real radius;
+            radius = $sqrt(-2.0 * $ln(uniform()));
+            return radius * $cos(6.283185307179586 * uniform());
+        endfunction
+    endclass
+
+endpackage
+
+// ============================================================================
 // Input switch, gate charge balance and sampling capacitor, one half
 // ============================================================================
 
@@ -54,41 +87,23 @@ module ts_sampler_half #(
     logic track_last;
     logic reset_last;
     logic kick_last;
-    int unsigned seed;
-
-    // Unit normal draw, Box-Muller on this block's own xorshift stream.
-    // $dist_normal is not used because Verilator 5.046 gave the same draw
-    // at every call inside the clocked block.
-    function automatic real uniform();
-        if (seed == 0)
-            seed = noise_seed * 32'd2654435761 + 32'd1;
-        seed = seed ^ (seed << 13);
-        seed = seed ^ (seed >> 17);
-        seed = seed ^ (seed << 5);
-        return ($itor(seed) + 1.0) / 4294967297.0;
-    endfunction
-
-    function automatic real normal();
-        real radius;
-        radius = $sqrt(-2.0 * $ln(uniform()));
-        return radius * $cos(6.283185307179586 * uniform());
-    endfunction
+    ts_sampler_noise::normal_source noise;
 
     initial begin
-        seed       = 0;
-        level_last = 0.0;
-        level_on   = 0.0;
+        noise         = new(noise_seed);
+        level_last    = 0.0;
+        level_on      = 0.0;
         bottom_before = 0.0;
-        precharge  = VCM;
-        comp       = 0.0;
-        kicked     = 0.0;
-        kick_last  = 1'b0;
-        bottom     = 0.0;
-        sampled    = 0.0;
-        vgs        = 0.0;
-        vgs_sampled = 0.0;
-        track_last = 1'b0;
-        reset_last = 1'b0;
+        precharge     = VCM;
+        comp          = 0.0;
+        kicked        = 0.0;
+        bottom        = 0.0;
+        sampled       = 0.0;
+        vgs           = 0.0;
+        vgs_sampled   = 0.0;
+        track_last    = 1'b0;
+        reset_last    = 1'b0;
+        kick_last     = 1'b0;
     end
 
     // ------------------------------------------------------------------------
@@ -102,11 +117,11 @@ module ts_sampler_half #(
     // The gate's overlap to the bottom plate also keeps a memory of the
     // bottom plate's level before turn-on (the previous held output).
     function automatic real gate_drive(input real at_turn_on, input real pre, input real pin,
-                                       input real bottom_before);
+                                       input real bottom_start);
         real boot_share;
         boot_share = 1.0 - SHARE_COMP[SIDE] - SHARE_PAR[SIDE];
         return boot_share * boot_level(at_turn_on) + SHARE_COMP[SIDE] * pre - SHARE_PAR[SIDE] * pin
-               + MEMORY[SIDE] * (bottom_before - at_turn_on);
+               + MEMORY[SIDE] * (bottom_start - at_turn_on);
     endfunction
 
     // Vgs with a static input: Ccomp precharged to the level less its
@@ -168,9 +183,10 @@ module ts_sampler_half #(
         if (kick && !kick_last)
             kicked = level + KICK_RISE[SIDE][0] + KICK_RISE[SIDE][1] * level;
         if (kick) begin
-            lift   = DECAY_REFERENCE[SIDE] - DECAY_SLOPE[SIDE]
-                     * $ln($exp((DECAY_REFERENCE[SIDE] - (kicked - level)) / DECAY_SLOPE[SIDE]) + STEP / DECAY_TIME[SIDE]);
-            kicked = level + lift;
+            lift    = DECAY_REFERENCE[SIDE] - DECAY_SLOPE[SIDE]
+                      * $ln($exp((DECAY_REFERENCE[SIDE] - (kicked - level)) / DECAY_SLOPE[SIDE])
+                            + STEP / DECAY_TIME[SIDE]);
+            kicked  = level + lift;
             ceiling = kicked - VTH_PRECHARGE[SIDE];
             follow  = (level < ceiling) ? level : ceiling;
             comp    = follow + (comp - follow) * $exp(-STEP / TAU_PRECHARGE[SIDE]);
@@ -181,8 +197,8 @@ module ts_sampler_half #(
             precharge = VCM + comp + PRECHARGE[SIDE][0] + comp * (PRECHARGE[SIDE][1] + comp * PRECHARGE[SIDE][2]);
 
         if (track && !track_last) begin
-            level_on       = level;
-            bottom_before  = bottom;
+            level_on      = level;
+            bottom_before = bottom;
         end
 
         if (track) begin
@@ -206,9 +222,9 @@ module ts_sampler_half #(
         if (reset_last && !reset) begin
             jump        = top_jump(level) + JUMP_VGS[SIDE] * (vgs - static_gate_drive(level));
             vgs_sampled = vgs;
-            sampled = bottom - jump * C_TOP / C_S;
+            sampled     = bottom - jump * C_TOP / C_S;
             if (noise_on)
-                sampled = sampled + NOISE_SAMPLED * normal();
+                sampled = sampled + NOISE_SAMPLED * noise.draw();
         end
 
         level_last = level;
@@ -250,28 +266,10 @@ module ts_sampler_hold #(
     real rate;
     real common;
     logic hold_last;
-    int unsigned seed;
-
-    // Unit normal draw, Box-Muller on this block's own xorshift stream.
-    // $dist_normal is not used because Verilator 5.046 gave the same draw
-    // at every call inside the clocked block.
-    function automatic real uniform();
-        if (seed == 0)
-            seed = noise_seed * 32'd2654435761 + 32'd1;
-        seed = seed ^ (seed << 13);
-        seed = seed ^ (seed >> 17);
-        seed = seed ^ (seed << 5);
-        return ($itor(seed) + 1.0) / 4294967297.0;
-    endfunction
-
-    function automatic real normal();
-        real radius;
-        radius = $sqrt(-2.0 * $ln(uniform()));
-        return radius * $cos(6.283185307179586 * uniform());
-    endfunction
+    ts_sampler_noise::normal_source noise;
 
     initial begin
-        seed         = 0;
+        noise        = new(noise_seed);
         target       = 0.0;
         differential = 0.0;
         hold_last    = 1'b0;
@@ -294,7 +292,7 @@ module ts_sampler_hold #(
         if (hold && !hold_last) begin
             target = sampled_p - sampled_n;
             if (noise_on)
-                target = target + NOISE_AMPLIFIER * normal();
+                target = target + NOISE_AMPLIFIER * noise.draw();
         end
 
         if (short_out) begin

@@ -121,7 +121,7 @@ def settling(pyplot, run, png):
 
 def loop_gain(pyplot, hold, test, png):
     figure, (magnitude, phase) = axes(pyplot, 2, 1, 4.4)
-    for label, path in (("hold, differential", hold), ("test mode, 10 pF tester load", test)):
+    for label, path in (("hold, differential, tt", hold), ("test mode, 10 pF tester load, ss_cold", test)):
         names = path.read_text().split("\n", 1)[0].split()
         table = np.loadtxt(path, skiprows=1, ndmin=2)
         frequency, gain, angle = (table[:, names.index(name)] for name in ("frequency", "gain_dm", "phase_dm"))
@@ -160,7 +160,7 @@ def main():
             ("schematic core without Ccomp, tt", Path(arguments.without_ccomp) / "spec/switch/tt/run.log", "^:"),
         ], out / "switch_vgs.png")
         settling(pyplot, run, out / "hold_settling.png")
-        loop_gain(pyplot, run / "spec/stability/tt/loop_hold.txt", run / "spec/offset/tt/loop_test.txt",
+        loop_gain(pyplot, run / "spec/stability/tt/loop_hold.txt", run / "spec/offset/ss_cold/loop_test.txt",
                   out / "loop_gain.png")
     except (WaveError, OSError, ValueError, IndexError) as error:
         raise SystemExit(f"datasheet_curves: {error}")

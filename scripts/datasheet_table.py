@@ -11,20 +11,26 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
-# parameter, limit row, figure rows by kind of run
+# parameter, limit row, figure rows by kind of run; a pair gives the row and
+# the run's own label where it covers fewer than the four corners
 PARAMETERS = (
     ("SFDR, -1 dBFS near Nyquist", "sfdr",
-     {"tt": "sfdr", "corners": "sfdr", "mismatch": "sfdr_mismatch", "model": "model_sfdr_long"}),
+     {"tt": "sfdr", "corners": "sfdr", "mismatch": "sfdr_mismatch",
+      "model": ("model_sfdr_long", "model, 4096 samples with noise")}),
+    ("SFDR, 64 samples without noise", "sfdr_typical",
+     {"tt": "sfdr_typical", "model": ("model_sfdr_typical", "model, tt")}),
     ("Hold settling error, full-scale step", "settling", {"tt": "settling", "corners": "settling"}),
     ("Switch Vgs spread, 16 levels", "vgs_spread",
      {"tt": "vgs_spread", "corners": "vgs_spread", "crossed": "vgs_spread_core"}),
     ("Switch Vgs spread, drawn core alone", "vgs_spread", {"tt": "vgs_spread_core", "corners": "vgs_spread_core"}),
-    ("Noise, differential rms (estimate)", "noise", {"corners": "noise"}),
+    ("Noise, differential rms (estimate)", "noise", {"corners": ("noise", "ss_hot")}),
     ("Offset sigma, input-referred", "offset_sigma", {"mismatch": "offset_sigma"}),
     ("Test-mode offset minus clocked offset", "test_offset",
-     {"mismatch": "test_offset", "corners": "test_offset_cold", "crossed": "test_offset"}),
+     {"mismatch": "test_offset", "corners": ("test_offset_cold", "ss_cold, nominal devices"),
+      "crossed": "test_offset"}),
     ("Test-mode phase margin, 10 pF", "test_phase_margin",
-     {"mismatch": "test_phase_margin", "corners": "test_phase_margin_cold", "crossed": "test_phase_margin"}),
+     {"mismatch": "test_phase_margin", "corners": ("test_phase_margin_cold", "ss_cold, nominal devices"),
+      "crossed": "test_phase_margin"}),
     ("Supply power at 1 MS/s", "power", {"tt": "power"}),
     ("Held output error, 16 levels", "function", {"tt": "function", "corners": "function"}),
     ("Loop phase margin in hold, differential", "stability_dm",
@@ -37,7 +43,7 @@ PARAMETERS = (
 KINDS = (
     ("tt", "extracted core, tt"),
     ("corners", "four corners"),
-    ("mismatch", "mismatch run"),
+    ("mismatch", "mismatch runs"),
     ("crossed", "crossed corners"),
     ("model", "model"),
 )
@@ -115,7 +121,10 @@ def main():
         first = True
         for kind, label in KINDS:
             source = crossed if kind == "crossed" else main_values
-            values, typical = pick(source, kind, rows[kind]) if kind in rows else ([], None)
+            row = rows.get(kind)
+            if isinstance(row, tuple):
+                row, label = row
+            values, typical = pick(source, kind, row) if row else ([], None)
             if values:
                 cells = [number(min(values)), number(typical), number(max(values))]
             else:

@@ -149,9 +149,9 @@ tt within a few dB, but not which way a change of the core moves them.
 4. Other corners
 ================
 
-The model's figures at the four corners (``signoff sim
-signoff/toughsampler.toml model``, extracted core) are given in the following
-table beside the transistors' 64-sample SFDR of the clean-clone run.
+The model's figures at the four corners (sign-off run ``make signoff`` of
+commit 2aa9faa, extracted core) are given in the following table beside the
+transistors' 64-sample SFDR of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -166,25 +166,31 @@ table beside the transistors' 64-sample SFDR of the clean-clone run.
      - 91.6 dB
    * - ss_cold
      - 86.9 dB
-     - 120.1 dB
+     - 118.0 dB
      - 93.3 dB
    * - ss_hot
      - 82.7 dB
-     - 113.3 dB
+     - 116.1 dB
      - 91.4 dB
    * - ff_cold
      - 118.5 dB
-     - 111.7 dB
+     - 118.5 dB
      - 92.0 dB
 
-The long records are set by noise (about 200 uV rms per held sample). At the
-slow corners the model misses a static nonlinearity of the transistor hold:
-the function testbench's 16 static levels give a cubic of -95 dBc at ss_cold
-and -87 dBc at ss_hot, and the transistor sampled bottom plates at ss_cold
-are clean (-118 dBc), while the opened amplifier of ``model_ota.sp`` gives
-only -120 dBc. The model is therefore optimistic at ss_cold and ss_hot by
-more than 30 dB, and its long records there do not stand in for the
-transistors.
+The long records are set by noise (about 200 uV rms per held sample). At
+ff_cold the model agrees with the transistors. At the slow corners it is
+optimistic by more than 30 dB, and its long records there do not stand in
+for the transistors. The sfdr testbench was run again at ss_cold with the top
+plates saved. The bottom plates alone are clean at the sampling instant
+(-118 dBc), but the differential top-plate voltage carries a third harmonic
+of -89 dBc, which sets SFDR. The top plates' common mode does not settle in
+the 125 ns of track at ss_cold. It keeps part of its hold level and of a kick
+at the start of track that follows the squares of the present and previous
+samples, and it varies by 84 mV over the record. The short's resistance
+follows the common mode, so the differential current through it leaves a
+distorted voltage on the top plates. The model's tracking deck holds the top
+plates at VCM, and the model has no top-plate common mode, so it cannot show
+this. The case is D1 of the design review.
 
 5. Failures met
 ===============
@@ -195,8 +201,10 @@ sampling instant wandered within a step. That put spurs at -73 dBc into the
 record. The model and its testbench now use a 1 fs precision.
 
 ``$dist_normal`` in Verilator 5.046 returned the same draw at every call
-inside the clocked block, so every sample got the same noise. The model
-draws its noise by Box-Muller from its own xorshift stream instead.
+inside the clocked block, so every sample got the same noise, and a package
+function that updates an xorshift state through an inout argument did the
+same. The model draws its noise by Box-Muller from an xorshift stream held in
+an object of its own for each block.
 
 A hard clamp of the kicked precharge gate (a fixed height above the pin with
 one time constant) left Ccomp 50 to 70 mV too high after a rising pin, and

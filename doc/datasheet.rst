@@ -1,0 +1,302 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst : toughsampler, sample-and-hold for a 10-bit 1 MS/s ADC
+.. ----------------------------------------------------------------------------
+
+==================================================================
+toughsampler: differential sample-and-hold, 10 bit, 1 MS/s, SKY130
+==================================================================
+
+1. Description
+==============
+
+toughsampler is a fully differential, flip-around sample-and-hold for the
+10-bit, 1 MS/s ADC of a low-power microcontroller on SKY130 at 1.8 V. Each
+input pin is sampled through a bootstrapped NMOS switch onto 1 pF by its
+bottom plate, and the same capacitor is flipped around a two-stage Miller
+amplifier to hold the sample for the next stage's 1 pF. The switch gate
+charge is compensated: a 13.9 fF capacitor, the size of the input-following
+part of the gate-node parasitics, is precharged to the input while the switch
+is off and returns that charge at turn-on, so Vgs stays nearly constant over
+the input range. A static TEST pin turns the amplifier into a unity-gain
+follower whose offset a production tester reads at DC.
+
+The headline figures at typical (tt, 1.8 V, 27 C, extracted core) are an
+SFDR of 113 dB for a -1 dBFS sine at 484 kHz and a supply power of 126 uW.
+Over the corners the lowest SFDR is 82.7 dB, against the specification's
+64 dB.
+
+The blocks are joined as in the following diagram.
+
+::
+
+   VINP -1k-+-[ts_core: switch, Ccomp]-BOTP-+-Cs-TOPP--+-[ts_ota]-+- VOUTP (1 pF)
+            |         | GP                  |           |    ^     |
+            |   [ts_boot x4]        [ts_flip: hold switches, top-plate reset,
+   VINN -1k-+-[ts_core]-----------BOTN-    sampled input common mode]  +- VOUTN (1 pF)
+   CLK 16 MHz -[ts_phase]- PH1E PH1 PH2 PHR HOLD    [ts_testsw: VOUTP-TOPP, VOUTN-TOPN,
+   RST_N, TEST -^                [ts_bias]           ATP and ATN through R_iso]
+
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - ts_boot
+     - bootstrap driver with a 250 fF boot capacitor, cascoded discharge and
+       a kicked precharge switch for Ccomp; one for each input and each hold
+       switch
+   * - ts_core
+     - input switches (6 um / 0.15 um), Ccomp, sampling capacitors (4 x 250 fF
+       each side, common centroid); drawn
+   * - ts_flip
+     - bootstrapped hold switches, top-plate reset to VCM, sampled input
+       common mode as the CMFB reference
+   * - ts_ota
+     - two-stage Miller OTA, resistive output averaging for the common-mode
+       loop, output and first-stage shorts on PHR
+   * - ts_bias
+     - beta-multiplier bias with start-up, VCM divider
+   * - ts_testsw
+     - test-mode follower gates, tester gates with 20 kohm R_iso
+   * - ts_phase
+     - phase generator, SystemVerilog on sky130_fd_sc_hd
+
+2. Pins
+=======
+
+The pins of ts_top are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDDA, VDDD, VSS
+     - supply
+     - analog and logic supplies at the same level, common ground
+   * - VINP, VINN
+     - input
+     - differential input, 1.6 Vpp full scale
+   * - VOUTP, VOUTN
+     - output
+     - held output, valid at the fall of HOLD
+   * - CLK
+     - input
+     - 16 MHz clock, 16 slots of 62.5 ns per conversion
+   * - RST_N
+     - input
+     - active-low reset, clears every phase
+   * - TEST
+     - input
+     - static test-mode select
+   * - ATP, ATN
+     - output
+     - test outputs for the tester, 10 pF load each
+   * - HOLD
+     - output
+     - high while VOUT settles; the ADC samples at its fall
+
+3. Operating conditions
+=======================
+
+The conditions under which every figure of this datasheet was simulated are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - Supply VDDA = VDDD
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Input common mode
+     - VDDA/2 - 0.1 V
+     - VDDA/2
+     - VDDA/2 + 0.1 V
+   * - Input source impedance, each pin
+     -
+     - 1 kohm
+     -
+   * - Load, each output
+     -
+     - 1 pF
+     -
+   * - Conversion rate
+     -
+     - 1 MS/s
+     -
+
+4. Electrical characteristics
+=============================
+
+The table below gives each row of the specification with its limit, then one
+line for each kind of run that produced it: the extracted core at tt, the
+four corners (tt; ss at 1.62 V and -40 C or 85 C; ff at 1.98 V and -40 C),
+the fixed-seed mismatch runs, the crossed corners of ``make crossed`` and the
+real-number model. "not run" means that no run of that kind gives the
+figure. Every transistor figure comes from schematic cells with the core
+extracted from its layout (capacitance only), except the drawn core alone,
+which is the extracted core with its two drivers. The sources are the
+sign-off run ``make signoff`` of commit 2aa9faa for the corners, tt and the
+model, ``make sfdr-mismatch`` (five seeds, SFDR) and the offset testbench's
+30 samples for mismatch, and ``make crossed`` (six crossings, the switch,
+stability, start-up and offset testbenches) on the same cells. The noise is
+an estimate from .noise plus kT/C, because ngspice has no periodic noise
+analysis. The model's SFDR is given for its long records with noise at
+every corner and for the 64-sample record without noise at tt, which is
+compared with the transistors.
+
+.. include:: datasheet_characteristics.rst
+
+5. Timing
+=========
+
+A rising edge of CLK starts a slot of 62.5 ns and its falling edge marks the
+middle. The phases are registered outputs of ts_phase, as given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Rises
+     - Falls
+     - Use
+   * - PH1E
+     - start of slot 1
+     - start of slot 3
+     - top-plate switches; the fall is the sampling instant
+   * - PH1
+     - start of slot 1
+     - middle of slot 3
+     - input switches, KICK of the hold drivers
+   * - PH2
+     - start of slot 5
+     - middle of slot 0
+     - hold switches, KICK of the input drivers (Ccomp precharge)
+   * - HOLD
+     - start of slot 5
+     - start of slot 0
+     - the ADC samples VOUT at the fall, 687.5 ns after PH2 rises
+   * - PHR
+     - middle of slot 0
+     - start of slot 5
+     - output and first-stage shorts
+
+The precharge of Ccomp ends when PH2 falls, 156 ns before the sampling
+instant. PH1 and PH2 never overlap: the phase generator as kit transistors
+keeps at least 31.0 ns between them at every corner. TEST or RST_N clears
+every phase asynchronously, and the first slot 0 starts at the second rising
+edge of CLK after the release. The phase generator was placed and routed by
+the OpenROAD flow scripts on sky130hd (section 8).
+
+6. Test mode
+============
+
+With TEST high every phase is cleared, the CMFB reference returns to VCM, and
+transmission gates connect VOUTP to TOPP and VOUTN to TOPN, so the amplifier
+is a unity-gain follower at the hold-mode input common mode. Further gates
+bring VOUTP and VOUTN to ATP and ATN through 20 kohm each. The tester reads
+ATP - ATN at DC into 10 pF on each pin. The test-mode offset stays within
+0.77 mV of the clocked-mode offset for every mismatch sample at tt, and the
+follower's phase margin with the tester load is at least 55.5 deg over the
+samples, the nominal ss_cold run and the crossed corners (section 4). Entered with both pins at 0 V, the output
+common mode settles within 4.1 mV of VDDA/2.
+
+7. Typical performance curves
+=============================
+
+Every curve below was drawn by ``scripts/datasheet_curves.py`` (``make
+datasheet``) from the runs named in its caption.
+
+.. figure:: spectrum_tt.png
+
+   Output spectrum at tt, -1 dBFS at 484 kHz. Left, the transistors (sfdr
+   testbench, 64 held samples, extracted core); right, the model's long
+   record (4096 samples with noise, parameters from the same corner's
+   blocks). Sign-off run of commit 2aa9faa.
+
+.. figure:: switch_vgs.png
+
+   Vgs of the P input switch at the sampling instant over the 16 static
+   levels at tt: the extracted core (``signoff run signoff/ts_core.toml``,
+   commit 2aa9faa) and the schematic core with and without Ccomp (``make
+   compensation`` on the same cells).
+
+.. figure:: hold_settling.png
+
+   Differential output in the hold after a full-scale step at tt, and its
+   error to the settled level against the 0.78 mV limit (function testbench,
+   extracted core, sign-off run of commit 2aa9faa).
+
+.. figure:: loop_gain.png
+
+   Loop gain in hold at tt (differential, stability testbench) and in test
+   mode with the 10 pF tester load at ss_cold with nominal devices (offset
+   testbench), extracted core, sign-off run of commit 2aa9faa.
+
+8. Layout
+=========
+
+The input core ts_core is drawn by ``layout/ts_core.tcl``, a batch Magic
+script that places the PDK's device generators. The eight 250 fF sampling
+units stand in a common-centroid array with four dummies, the N half is the P
+half turned by 180 degrees, and each Ccomp sits beside its switch. The core
+measures 106.0 um x 42.8 um, passes Magic's and KLayout's DRC with no error
+and matches its schematic in LVS.
+
+.. image:: ts_core_layout.png
+
+The phase generator is placed and routed by ``flow/run_flow.py`` through the
+stock OpenROAD flow scripts on sky130hd in a 60 um x 60 um die, with slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners and a 5 % derate at
+16 MHz. The routed block has no violation, and its worst slack is 0.57 ns at
+the slow corner and 0.10 ns at the fast corner, both hold checks of the reset
+synchroniser (sign-off run of commit 2aa9faa). The other analog cells are not
+drawn.
+
+9. Model
+========
+
+The real-number model (``model/ts_sampler.sv``) carries the switch's gate
+charge balance with the precharge level and the bottom plate's level before
+turn-on, the tracking network, the top-plate charge at the sampling instant,
+the flip-around hold and the noise, with parameters fitted from this
+corner's block simulations at every run. At tt its SFDR on the transistor
+testbench's record is 115.2 dB against 113.0 dB for the transistors, within
+the 3 dB of the specification. At the slow corners the model is optimistic
+by more than 30 dB, because the transistors' top-plate common mode does not
+settle in track there (section 10). Its derivation and its comparison with
+the transistors are in ``doc/notes/model.rst``.
+
+10. Open items
+==============
+
+The following items are open. Each stands in ``signoff/pending`` or is
+recorded in the design notes.
+
+* The stress rows are missed at ff_cold: 2.13 V held and 2.82 V on edges
+  against 1.98 V and 2.2 V, after three recorded attempts on ts_boot
+  (``doc/notes/boot_stress.rst``).
+* At ss_cold and ss_hot the top plates' common mode does not settle in the
+  125 ns of track. It varies by 84 mV over the sfdr record at ss_cold, and
+  through the top-plate short's resistance it puts a third harmonic of
+  -89 dBc into the sampled voltage. SFDR there is 86.9 dB and 82.7 dB, met
+  with 18.7 dB of margin at worst. The model does not carry this mechanism.
+* The compensation does not reduce the Vgs spread of a near-Nyquist sine
+  (21.4 mV with Ccomp against 15.4 mV without, schematic core at tt), and
+  removing Ccomp raises the transistors' SFDR at tt from 116.0 to 121.3 dB
+  (``doc/notes/compensation.rst``, section 4).
+* Only ts_core is drawn. The other analog cells are simulated as schematics
+  with estimated wire loads.

@@ -75,14 +75,18 @@ the sampling instant. TEST or RST_N clears every phase asynchronously.
 The table below gives the worst figure of each row over the corners tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold
 (1.98 V, -40 C), with mismatch where the row asks for it. It was printed by
-the clean-clone run of `.ci/run` on commit d273ca5 (`signoff run
-signoff/toughsampler.toml`, verdict SIGNOFF OPEN). Every testbench simulates
-ts_core as extracted from its layout (capacitance only) and the other cells
-from their schematics with estimated wire loads. signoff labels such a row "on the schematic", because the other
-cells are not drawn. The real-number model and the OpenROAD flow are not
-built yet, so their rows are not measured. The rows after the logic rows are
-the project's own. Every row that is missed stands in `signoff/pending` with
-its reason.
+the sign-off run `make signoff` of commit 2aa9faa (`signoff run
+signoff/toughsampler.toml`, verdict SIGNOFF OPEN). Every transistor testbench
+simulates ts_core as extracted from its layout (capacitance only) and the
+other cells from their schematics with estimated wire loads. signoff labels
+such a row "on the schematic", because the other cells are not drawn. The
+model rows come from the real-number model with parameters fitted from the
+same corner's block simulations, and the flow rows from the phase generator
+routed by the OpenROAD flow scripts. The rows after the flow rows are the
+project's own. Every row that is missed stands in `signoff/pending` with its
+reason. The model's SFDR at tt is 2.2 dB above the transistors'
+(model_agreement_db, at most 3 dB), and both planted faults of the
+configuration were caught.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -100,13 +104,13 @@ its reason.
 | differential loop phase margin in hold | at least 45 deg | 63.932 deg | ss_cold | met on the schematic |
 | common-mode loop phase margin in hold | at least 45 deg | 68.262 deg | ff_cold | met on the schematic |
 | bias start-up time after the supply ramp | at most 10 us | 8.38 us | ss_hot | met on the schematic |
-| model SFDR on the transistor bench's record, typical | at least 64 dB | not measured |  | not measured (stretch) |
-| model SFDR over a long record, parameters from this corner's blocks | at least 64 dB | not measured |  | not measured |
+| model SFDR on the transistor bench's record, typical | at least 64 dB | 115.19 dB | tt | met on the schematic (stretch) |
+| model SFDR over a long record, parameters from this corner's blocks | at least 64 dB | 91.434 dB | ss_hot | met on the schematic |
 | phase generator bench failures | at most 0 | 0 | tt | met |
 | unknown outputs after reset | at most 0 | 0 | tt | met |
-| routing and DRC violations of the phase generator | at most 0 | not measured |  | not measured |
-| worst slack at the slow corner, 5% derate | at least 0 ns | not measured |  | not measured |
-| worst slack at the fast corner, 5% derate | at least 0 ns | not measured |  | not measured |
+| routing and DRC violations of the phase generator | at most 0 | 0 | tt | met |
+| worst slack at the slow corner, 5% derate | at least 0 ns | 0.5734 ns | tt | met |
+| worst slack at the fast corner, 5% derate | at least 0 ns | 0.1035 ns | tt | met |
 | held output of the right sign with either pin at either rail | at most 0 | 0 | tt | met on the schematic |
 | error of the first in-range sample after a rail case | at most 3.125 mV | 0.11085 mV | ff_cold | met on the schematic |
 | largest \|Vgs\|, \|Vgd\| or \|Vds\| held for 5 ns or more, each pin at either rail | at most 1.98 V | 2.1321 V | ff_cold | missed on the schematic |
@@ -121,6 +125,9 @@ its reason.
 | hold operating point of the loop-gain bench against its transient | at most 10 mV | 4.0374 mV | ss_hot | met on the schematic |
 | hold operating point of the noise bench against its transient | at most 10 mV | 4.0374 mV | ss_hot | met on the schematic |
 
+The datasheet (`doc/datasheet.rst`) gives every row with its spread over the
+corners, the mismatch runs, the crossed corners and the model.
+
 The drawn core is judged alone by `signoff run signoff/ts_core.toml` (kind
 analog): DRC in KLayout and Magic with no error, LVS matched, and the Vgs
 spread of the 16 static levels on the `switch` testbench (both ts_boot
@@ -129,14 +136,17 @@ drivers as schematics, the extracted core), 18.9 mV at ss_hot at worst against
 
 ![Drawn ts_core](doc/ts_core_layout.png)
 
-The sfdr testbench at tt gives the spectrum below (same run, 64 held
-samples, -1 dBFS at 484.375 kHz, the extracted core).
+The spectrum at tt is shown below, on the left from the sfdr testbench (64
+held samples, -1 dBFS at 484.375 kHz, the extracted core) and on the right
+from the model's long record with noise, both from the same run.
 
-![Spectrum of the held samples at tt](doc/sfdr_tt.png)
+![Spectrum at tt, transistors and model](doc/spectrum_tt.png)
 
 The second and third harmonics and the switch Vgs spread at the sampling
 instants of the sine, which the sfdr testbench prints beside SFDR, are given
-in the following table (same run, extracted core).
+in the following table (same run, extracted core). The third harmonic at the
+slow corners comes from the top plates' common mode, which does not settle
+in track there (D1 in `doc/design_review.rst`).
 
 | Corner | SFDR | HD2 | HD3 | Vgs spread, sine | Vgs spread, 16 levels |
 |---|---|---|---|---|---|
@@ -147,7 +157,9 @@ in the following table (same run, extracted core).
 
 The compensation was checked by `make compensation` on the same cells, which
 runs the `switch` and `sfdr` testbenches on the schematic core with and
-without Ccomp at tt and ss_cold. The results are given in the following table. The static spread is
+without Ccomp at tt and ss_cold. The results are given in the following
+table; the model's figures for the same cores are in `doc/notes/model.rst`,
+section 3. The static spread is
 taken over the 16 levels, the sine's spread over the sampling instants of the
 sfdr record.
 
@@ -165,6 +177,28 @@ comes 156 ns after the end of the precharge instead of 406 ns. Another term
 therefore acts through Ccomp. SFDR stays more than 25 dB above the
 specification either way. The case is open (`doc/notes/compensation.rst`,
 section 4).
+
+The real-number model (`model/ts_sampler.sv`, `doc/notes/model.rst`) takes
+its parameters at every run from three block decks of the same corner, and
+its Vgs spread of the sine agrees with the transistors within 2 mV. Its SFDR
+on the transistor record is given in the following table with its long
+records (4096 samples with noise, at 484.1 kHz and 97.9 kHz), from the same
+run. It agrees with the transistors at tt and ff_cold and is optimistic by
+more than 30 dB at the slow corners, where it does not carry the top-plate
+common mode.
+
+| Corner | SFDR, transistors | SFDR, model | HD3, model | Long records, model |
+|---|---|---|---|---|
+| tt | 113.0 dB | 115.2 dB | -115.2 dBc | 91.6 dB |
+| ss_cold | 86.9 dB | 118.0 dB | -118.0 dBc | 93.3 dB |
+| ss_hot | 82.7 dB | 116.1 dB | -116.1 dBc | 91.4 dB |
+| ff_cold | 118.5 dB | 118.5 dB | -118.5 dBc | 92.0 dB |
+
+The phase generator was placed and routed by `flow/run_flow.py` through the
+stock OpenROAD flow scripts on sky130hd (60 x 60 um die, slow and fast
+corners, 5 % derate, 16 MHz): no routing or DRC violation, worst slack
+0.57 ns at the slow corner and 0.10 ns at the fast corner, both hold checks
+of the reset synchroniser (`doc/notes/flow_phase.rst`).
 
 The sweeps outside CI (crossed corners, mismatch, the ends of the input
 common-mode range) are recorded in `doc/sweeps.rst`.
@@ -188,11 +222,14 @@ job and the tests.
 | `make crossed` | each block's shortest testbench at six crossed corners, table in `doc/crossed_corners.rst` |
 | `make sfdr-mismatch` | the sfdr testbench over five fixed mismatch seeds at tt |
 | `make sfdr-range` | the sfdr testbench at both ends of the input common-mode range at ss_hot and ss_cold |
-| `make compensation` | the core with and without Ccomp: static and sine Vgs spread, SFDR, HD2 and HD3 |
+| `make compensation` | the core with and without Ccomp: static and sine Vgs spread, SFDR, HD2 and HD3, on the transistors and on the model |
+| `make datasheet` | the datasheet's characteristics table (`doc/datasheet_characteristics.rst`) and curves from the runs of the targets above |
 
-The tools used are ngspice, Yosys (with read_slang), Icarus Verilog, Magic,
+The tools used are ngspice, Yosys (with read_slang), Icarus Verilog,
+Verilator, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Magic,
 Netgen, KLayout and signoff from the machine image, and Python 3 with numpy,
-scipy, pytest and matplotlib from PyPI (`requirements.txt`). The Makefile
+scipy, pytest and matplotlib from PyPI (`requirements.txt`). `.ci/run` stops
+with a message when one of them is missing. The Makefile
 builds the Python environment in `build/venv` from `requirements.txt` and
 runs every Python step in it, signoff's post commands too. `.ci/run` calls
 `make test`.
@@ -225,11 +262,13 @@ The folders are used as follows.
 |---|---|
 | `cells/` | leaf cells and ts_top |
 | `layout/` | Magic script of the drawn ts_core and its picture script |
-| `rtl/`, `scripts/` | phase generator, its synthesis to SPICE and its event-driven copy, the crossed-corner table |
-| `benches/` | ngspice testbenches; `function.sp`, `function_logic.sp`, `sfdr.sp` and `stress.sp` are generated by `benches/generate.py` |
+| `rtl/`, `scripts/` | phase generator, its synthesis to SPICE and its event-driven copy, the crossed-corner table, the datasheet's table and curves |
+| `model/` | real-number SystemVerilog model of the sampler and its Verilator testbench |
+| `flow/` | OpenROAD flow script, configuration and constraints of the phase generator |
+| `benches/` | ngspice testbenches and the command testbenches `run_function.py` and `run_model.py` (the model's block decks `model_*.sp`); `function.sp`, `function_logic.sp`, `sfdr.sp` and `stress.sp` are generated by `benches/generate.py` |
 | `benches/blocks/` | block-level design testbenches, not part of sign-off |
 | `measure/` | post-processing of the testbenches (Python) |
 | `signoff/` | sign-off configurations, the locked limits and the list of open items |
 | `sweeps/` | configurations of the sweeps outside CI |
 | `tests/` | unit tests, logic testbenches, planted faults, test inputs (`tests/cases/`) |
-| `doc/` | design review, design notes, sweep records, plots |
+| `doc/` | datasheet, design review, design notes, sweep records, plots |
