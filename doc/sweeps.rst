@@ -76,3 +76,25 @@ range at ss_hot keeps only 2.9 dB of margin. There the high output reaches
 which shows as HD3. The function testbench sees the same corner as its
 largest held error at the ends of the range (2.7 mV against 3.125 mV, row
 ``range_error``).
+
+4. Compensation on the transistors and the model
+================================================
+
+``make compensation`` runs the ``switch``, ``sfdr`` and ``model`` testbenches
+on the schematic core (with estimated wire loads, not extracted), once as
+designed and once with the two Ccomp deleted. The transistor figures are in
+``doc/notes/compensation.rst``, section 4. The model was run at tt only
+(``signoff sim sweeps/compensation.toml model --corner tt``, with and without
+``-D core=build/sweeps/ts_core_no_ccomp.spice``), and its figures are given in
+the following table beside the transistors'.
+
+=================== ================= ================= =================
+Core at tt          SFDR, transistors SFDR, model       Vgs spread, sine
+=================== ================= ================= =================
+with Ccomp          116.0 dB          112.7 dB          21.4 / 21.0 mV
+without Ccomp       121.3 dB          111.6 dB          15.4 / 17.3 mV
+=================== ================= ================= =================
+
+The Vgs spread is given as transistors / model. The model follows the
+spread but not the 5 dB that the transistors gain without Ccomp
+(``doc/notes/model.rst``, section 3). The model was not run at ss_cold.

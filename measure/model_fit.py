@@ -33,7 +33,6 @@ EARLY_STEPS = (12, 13)
 # the precharge before conversion 14 ramps P up and N down, before 15 the reverse
 KICK_START = 312.5e-9 - PERIOD
 KICK_END = 31.25e-9
-RAMP_START = 350e-9 - PERIOD
 RAMP_SLOPE = 0.7 / 680e-9
 RAMPS = {"p": (14, 15), "n": (15, 14)}
 MEMORY = (16, 17)
@@ -60,10 +59,6 @@ def tagged(log_text, tag, width):
     if not np.all(np.isfinite(table)):
         raise WaveError(f"'{tag}' lines hold a value that is not finite")
     return table
-
-
-def polynomial_text(coefficients):
-    return ", ".join(f"{value:.9e}" for value in coefficients)
 
 
 # ----------------------------------------------------------------------------
