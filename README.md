@@ -247,10 +247,16 @@ for power, the phases' non-overlap and one held sample). Both instances in
 one deck cost about five times more, because the transistor logic stays in
 the matrix after its clock stops.
 
-The clean-clone run of `.ci/run` on commit d273ca5 took 22 min 43 s of wall
-time on 8 cores and 151 min of CPU (user and system time of the whole run,
+The model testbench takes about 1.7 min of wall time and 2.4 CPU-minutes a
+corner (three block decks, the Verilator build and three records), and its
+planted fault runs it again at every corner. The OpenROAD flow of the phase
+generator takes about 2 min 14 s of wall time and 2.8 CPU-minutes on two
+threads.
+
+The clean-clone run of `.ci/run` on commit acb1282 took 25 min 12 s of wall
+time on 8 cores and 178 min of CPU (user and system time of the whole run,
 from `/usr/bin/time`), with an empty HOME. On a 2-core machine the same CPU
-time needs about 76 min. The sweeps outside CI took 5 min (`make crossed`)
+time needs about 89 min. The sweeps outside CI took 5 min (`make crossed`)
 and about 25 min each (`make sfdr-mismatch`, `make sfdr-range`) with other
 runs beside them.
 
