@@ -5,8 +5,8 @@
 *
 * The amplifier is opened: its inputs are driven at the hold common mode and
 * its outputs carry the load of the next stage and of the flipped sampling
-* capacitors. measure/model_fit.py reads the "dc", "ac", "slew" and "noise"
-* lines and the transfer written to model_ota_dc.txt.
+* capacitors. measure/model_fit.py reads the "dc cm_to_dm" and "slew" lines
+* and the transfer, gain and noise files.
 
 * ---------------------------------------------------------------- supplies
 vdda     vdda  0 {vdd}
@@ -43,26 +43,21 @@ set num_threads=1
 * ---------------------------------------------------------------- transfer
 op
 let halfvdd = v(incm)
-echo dc offset_out $&v(outp) $&v(outn)
 dc vid -0.4m 0.4m 2u
 set wr_singlescale
 set wr_vecnames
 wrdata model_ota_dc.txt v(outp) v(outn)
 
 * ---------------------------------------------------------------- common mode to differential
+* CMREF 50 mV up moves the output common mode, and any differential output
+* that follows is the halves' conversion
 setplot op1
 let cmhigh = halfvdd + 0.05
-alter vincm dc = $&cmhigh
-op
-let dm_high = v(outp) - v(outn)
-let cm_high = (v(outp) + v(outn)) / 2
-setplot op1
-alter vincm dc = $&halfvdd
 alter vref dc = $&cmhigh
 op
 let dm_ref = v(outp) - v(outn)
 let cm_ref = (v(outp) + v(outn)) / 2
-echo dc cm_to_dm $&op2.dm_high $&op2.cm_high $&dm_ref $&cm_ref $&op1.v(outp) $&op1.v(outn)
+echo dc cm_to_dm $&dm_ref $&cm_ref $&op1.v(outp) $&op1.v(outn)
 setplot op1
 alter vref dc = $&halfvdd
 

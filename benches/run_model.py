@@ -31,6 +31,7 @@ OUTPUTS = {
     "model_ota": ["model_ota_dc.txt", "model_ota_ac.txt", "model_ota_noise.txt"],
 }
 SOURCES = ["rtl/ts_phase.sv", "model/ts_sampler.sv", "model/ts_sampler_tb.sv"]
+TERMS = 6                # polynomial terms of the model (ts_sampler_common::TERMS)
 
 # name, samples, carrier bin, noise seed; the transistor sfdr testbench has
 # no noise, so the record compared with it has none either
@@ -62,14 +63,28 @@ def array(values):
     return "'{" + ", ".join(f"{value:.12e}" for value in values) + "}"
 
 
-def pair(halves, key):
-    return "'{" + array(halves["p"][key]) + ", " + array(halves["n"][key]) + "}"
+def terms(values):
+    """Polynomial coefficients padded to the model's fixed number of terms."""
+    values = list(values)
+    if len(values) > TERMS:
+        sys.exit(f"run_model: a polynomial of {len(values)} terms, the model takes {TERMS}")
+    return array(values + [0.0] * (TERMS - len(values)))
+
+
+def pair(halves, key, pad=True):
+    """One array a half, of polynomial coefficients unless pad is False."""
+    form = terms if pad else array
+    return "'{" + form(halves["p"][key]) + ", " + form(halves["n"][key]) + "}"
+
+
+def sides(halves, key):
+    """One value a half."""
+    return array([halves["p"][key], halves["n"][key]])
 
 
 def package(vdd, track, switch, amplifier):
     halves = track["halves"]
-    width = {"conductance": (model_fit.CONDUCTANCE_ORDER[0] + 1) * (model_fit.CONDUCTANCE_ORDER[1] + 1),
-             "capacitance": model_fit.CAPACITANCE_ORDER + 1}
+    width = (model_fit.CONDUCTANCE_ORDER[0] + 1) * (model_fit.CONDUCTANCE_ORDER[1] + 1)
     lines = [
         "// ts_model_parameters.sv : written by benches/run_model.py for this run",
         "`timescale 1ns/1fs",
@@ -79,32 +94,29 @@ def package(vdd, track, switch, amplifier):
         f"    localparam real VGS_REFERENCE   = {model_fit.VGS_REFERENCE * vdd:.12e};",
         f"    localparam int  G_LEVEL_ORDER   = {model_fit.CONDUCTANCE_ORDER[0]};",
         f"    localparam int  G_DRIVE_ORDER   = {model_fit.CONDUCTANCE_ORDER[1]};",
-        f"    localparam int  C_ORDER         = {model_fit.CAPACITANCE_ORDER};",
-        f"    localparam int  INJECTION_ORDER = {model_fit.INJECTION_ORDER};",
-        f"    localparam int  HOLD_ORDER      = {model_fit.HOLD_ORDER};",
-        f"    localparam real CONDUCTANCE [2][{width['conductance']}] = {pair(halves, 'conductance')};",
-        f"    localparam real CAPACITANCE [2][{width['capacitance']}] = {pair(halves, 'capacitance')};",
-        f"    localparam real BOOT [2][3] = {pair(switch, 'boot')};",
-        f"    localparam real PRECHARGE [2][3] = {pair(switch, 'precharge')};",
-        f"    localparam real INJECTION [2][{model_fit.INJECTION_ORDER + 1}] = {pair(switch, 'injection')};",
-        f"    localparam real SHARE_COMP [2] = {array([switch['p']['share_comp'], switch['n']['share_comp']])};",
-        f"    localparam real SHARE_PAR [2] = {array([switch['p']['share_par'], switch['n']['share_par']])};",
-        f"    localparam real MEMORY [2] = {array([switch['p']['memory'], switch['n']['memory']])};",
-        f"    localparam real JUMP_VGS [2] = {array([switch['p']['jump_vgs'], switch['n']['jump_vgs']])};",
-        f"    localparam real KICK_RISE [2][2] = {pair(switch, 'kick_rise')};",
-        f"    localparam real DECAY_REFERENCE [2] = {array([switch['p']['decay_reference'], switch['n']['decay_reference']])};",
-        f"    localparam real DECAY_SLOPE [2] = {array([switch['p']['decay_slope'], switch['n']['decay_slope']])};",
-        f"    localparam real DECAY_TIME [2] = {array([switch['p']['decay_time'], switch['n']['decay_time']])};",
-        f"    localparam real VTH_PRECHARGE [2] = {array([switch['p']['threshold'], switch['n']['threshold']])};",
-        f"    localparam real TAU_PRECHARGE [2] = {array([switch['p']['tau_precharge'], switch['n']['tau_precharge']])};",
+        f"    localparam real CONDUCTANCE [2][{width}] = {pair(halves, 'conductance', pad=False)};",
+        f"    localparam real CAPACITANCE [2][{TERMS}] = {pair(halves, 'capacitance')};",
+        f"    localparam real BOOT [2][{TERMS}] = {pair(switch, 'boot')};",
+        f"    localparam real PRECHARGE [2][{TERMS}] = {pair(switch, 'precharge')};",
+        f"    localparam real INJECTION [2][{TERMS}] = {pair(switch, 'injection')};",
+        f"    localparam real SHARE_COMP [2] = {sides(switch, 'share_comp')};",
+        f"    localparam real SHARE_PAR [2] = {sides(switch, 'share_par')};",
+        f"    localparam real MEMORY [2] = {sides(switch, 'memory')};",
+        f"    localparam real JUMP_VGS [2] = {sides(switch, 'jump_vgs')};",
+        f"    localparam real KICK_RISE [2][{TERMS}] = {pair(switch, 'kick_rise')};",
+        f"    localparam real DECAY_REFERENCE [2] = {sides(switch, 'decay_reference')};",
+        f"    localparam real DECAY_SLOPE [2] = {sides(switch, 'decay_slope')};",
+        f"    localparam real DECAY_TIME [2] = {sides(switch, 'decay_time')};",
+        f"    localparam real VTH_PRECHARGE [2] = {sides(switch, 'threshold')};",
+        f"    localparam real TAU_PRECHARGE [2] = {sides(switch, 'tau_precharge')};",
         f"    localparam real C_TOP           = {track['c_top']:.12e};",
         f"    localparam real C_S             = {track['c_s']:.12e};",
         f"    localparam real BETA            = {amplifier['beta']:.12e};",
         f"    localparam real UNITY_HZ        = {amplifier['unity_hz']:.12e};",
         f"    localparam real SLEW            = {amplifier['slew']:.12e};",
         f"    localparam real SWING           = {amplifier['swing']:.12e};",
-        f"    localparam real NEED [{model_fit.HOLD_ORDER + 1}] = {array(amplifier['need'])};",
-        f"    localparam real COMMON [3] = {array(amplifier['common'])};",
+        f"    localparam real NEED [{TERMS}] = {terms(amplifier['need'])};",
+        f"    localparam real COMMON [{TERMS}] = {terms(amplifier['common'])};",
         f"    localparam real CM_TO_DM        = {amplifier['cm_to_dm']:.12e};",
         f"    localparam real NOISE_SAMPLED   = {amplifier['noise_sampled']:.12e};",
         f"    localparam real NOISE_AMPLIFIER = {amplifier['noise_amplifier']:.12e};",

@@ -231,11 +231,10 @@ def fit_switch(waves, vdd):
 def fit_amplifier(log_text, transfer, gain, noise, c_s, c_top, kelvin):
     """Input needed for each output, bandwidth, slew, output swing and noise in hold."""
     cm_rows = [line.split() for line in log_text.splitlines() if line.startswith("dc cm_to_dm")]
-    if len(cm_rows) != 1 or len(cm_rows[0]) != 8:
+    if len(cm_rows) != 1 or len(cm_rows[0]) != 6:
         raise WaveError("no common-mode line from the amplifier bench")
-    dm_high, cm_high, dm_ref, cm_ref, rest_p, rest_n = (float(word) for word in cm_rows[0][2:])
-    rest_cm = (rest_p + rest_n) / 2
-    cm_to_dm = (dm_ref - (rest_p - rest_n)) / (cm_ref - rest_cm)
+    dm_ref, cm_ref, rest_p, rest_n = (float(word) for word in cm_rows[0][2:])
+    cm_to_dm = (dm_ref - (rest_p - rest_n)) / (cm_ref - (rest_p + rest_n) / 2)
 
     # static transfer, inverted: the differential input for each output
     input_diff = transfer[:, 0]

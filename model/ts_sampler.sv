@@ -9,14 +9,26 @@
 // offsets from VDD/2; each half is expanded in its own pin's offset.
 
 // ============================================================================
-// Seeded noise
+// Polynomials and seeded noise
 // ============================================================================
 
 // Unit normal draws, Box-Muller on an xorshift stream that each block owns.
 // The state lives in an object, because $dist_normal and a function that
 // updates its state through an inout argument both gave the same draw at
 // every call inside a clocked block in the installed Verilator 5.046.
-package ts_sampler_noise;
+package ts_sampler_common;
+
+    // Coefficients from the constant term up, padded with zeros to TERMS.
+    // A fixed size keeps the call free of an allocation at every step.
+    localparam int TERMS = 6;
+
+    function automatic real polynomial(input real coefficients[TERMS], input real at);
+        real sum;
+        sum = 0.0;
+        for (int i = TERMS - 1; i >= 0; i--)
+            sum = sum * at + coefficients[i];
+        return sum;
+    endfunction
 
     class normal_source;
         int unsigned state;
@@ -63,6 +75,7 @@ module ts_sampler_half #(
 );
 
     import ts_model_parameters::*;
+    import ts_sampler_common::polynomial;
 
     localparam real STEP = STEP_NS * 1e-9;
 
@@ -87,7 +100,7 @@ module ts_sampler_half #(
     logic track_last;
     logic reset_last;
     logic kick_last;
-    ts_sampler_noise::normal_source noise;
+    ts_sampler_common::normal_source noise;
 
     initial begin
         noise         = new(noise_seed);
@@ -110,17 +123,13 @@ module ts_sampler_half #(
     // Boosted gate: charge of Cboot, Ccomp and the fixed parasitic
     // ------------------------------------------------------------------------
 
-    function automatic real boot_level(input real at);
-        return BOOT[SIDE][0] + at * (BOOT[SIDE][1] + at * BOOT[SIDE][2]);
-    endfunction
-
     // The gate's overlap to the bottom plate also keeps a memory of the
     // bottom plate's level before turn-on (the previous held output).
     function automatic real gate_drive(input real at_turn_on, input real pre, input real pin,
                                        input real bottom_start);
         real boot_share;
         boot_share = 1.0 - SHARE_COMP[SIDE] - SHARE_PAR[SIDE];
-        return boot_share * boot_level(at_turn_on) + SHARE_COMP[SIDE] * pre - SHARE_PAR[SIDE] * pin
+        return boot_share * polynomial(BOOT[SIDE], at_turn_on) + SHARE_COMP[SIDE] * pre - SHARE_PAR[SIDE] * pin
                + MEMORY[SIDE] * (bottom_start - at_turn_on);
     endfunction
 
@@ -128,7 +137,7 @@ module ts_sampler_half #(
     // switch's charge, and the bottom plate already at the level
     function automatic real static_gate_drive(input real at);
         real pre;
-        pre = VCM + at + PRECHARGE[SIDE][0] + at * (PRECHARGE[SIDE][1] + at * PRECHARGE[SIDE][2]);
+        pre = VCM + at + polynomial(PRECHARGE[SIDE], at);
         return gate_drive(at, pre, VCM + at, at);
     endfunction
 
@@ -152,22 +161,6 @@ module ts_sampler_half #(
         return sum;
     endfunction
 
-    function automatic real input_capacitance(input real at);
-        real sum;
-        sum = 0.0;
-        for (int i = C_ORDER; i >= 0; i--)
-            sum = sum * at + CAPACITANCE[SIDE][i];
-        return sum;
-    endfunction
-
-    function automatic real top_jump(input real at);
-        real sum;
-        sum = 0.0;
-        for (int i = INJECTION_ORDER; i >= 0; i--)
-            sum = sum * at + INJECTION[SIDE][i];
-        return sum;
-    endfunction
-
     // ------------------------------------------------------------------------
     // One step
     // ------------------------------------------------------------------------
@@ -181,7 +174,7 @@ module ts_sampler_half #(
         // Nothing lifts it with a rising pin, so Ccomp follows a rising pin
         // only up to the kicked gate less a threshold.
         if (kick && !kick_last)
-            kicked = level + KICK_RISE[SIDE][0] + KICK_RISE[SIDE][1] * level;
+            kicked = level + polynomial(KICK_RISE[SIDE], level);
         if (kick) begin
             lift    = DECAY_REFERENCE[SIDE] - DECAY_SLOPE[SIDE]
                       * $ln($exp((DECAY_REFERENCE[SIDE] - (kicked - level)) / DECAY_SLOPE[SIDE])
@@ -194,7 +187,7 @@ module ts_sampler_half #(
 
         // the switch's charge at the end of KICK
         if (kick_last && !kick)
-            precharge = VCM + comp + PRECHARGE[SIDE][0] + comp * (PRECHARGE[SIDE][1] + comp * PRECHARGE[SIDE][2]);
+            precharge = VCM + comp + polynomial(PRECHARGE[SIDE], comp);
 
         if (track && !track_last) begin
             level_on      = level;
@@ -205,7 +198,7 @@ module ts_sampler_half #(
             vgs         = gate_drive(level_on, precharge, VCM + level, bottom_before);
             drive       = vgs - VGS_REFERENCE;
             conductance = switch_conductance(level, drive);
-            capacitance = input_capacitance(level);
+            capacitance = polynomial(CAPACITANCE[SIDE], level);
             tau         = (SOURCE_OHM + 1.0 / conductance) * capacitance;
 
             // exact for a pin that moves linearly within the step
@@ -220,7 +213,7 @@ module ts_sampler_half #(
         // charge moves with the level and with Vgs away from its static
         // value.
         if (reset_last && !reset) begin
-            jump        = top_jump(level) + JUMP_VGS[SIDE] * (vgs - static_gate_drive(level));
+            jump        = polynomial(INJECTION[SIDE], level) + JUMP_VGS[SIDE] * (vgs - static_gate_drive(level));
             vgs_sampled = vgs;
             sampled     = bottom - jump * C_TOP / C_S;
             if (noise_on)
@@ -254,6 +247,7 @@ module ts_sampler_hold #(
 );
 
     import ts_model_parameters::*;
+    import ts_sampler_common::polynomial;
 
     localparam real STEP      = STEP_NS * 1e-9;
     localparam real TWO_PI    = 6.283185307179586;
@@ -266,7 +260,7 @@ module ts_sampler_hold #(
     real rate;
     real common;
     logic hold_last;
-    ts_sampler_noise::normal_source noise;
+    ts_sampler_common::normal_source noise;
 
     initial begin
         noise        = new(noise_seed);
@@ -274,19 +268,6 @@ module ts_sampler_hold #(
         differential = 0.0;
         hold_last    = 1'b0;
     end
-
-    // differential input that the amplifier needs for an output
-    function automatic real input_needed(input real out);
-        real sum;
-        sum = 0.0;
-        for (int i = HOLD_ORDER; i >= 0; i--)
-            sum = sum * out + NEED[i];
-        return sum;
-    endfunction
-
-    function automatic real output_common(input real out);
-        return COMMON[0] + out * (COMMON[1] + out * COMMON[2]);
-    endfunction
 
     always @(posedge tick) begin
         if (hold && !hold_last) begin
@@ -298,8 +279,9 @@ module ts_sampler_hold #(
         if (short_out) begin
             differential = differential * $exp(-STEP / SHORT_TAU);
         end else if (hold) begin
-            // the loop settles at beta (target - out) = input_needed(out)
-            error = BETA * (target - differential) - input_needed(differential);
+            // The loop settles where beta (target - out) is the differential
+            // input that the amplifier needs for that output (NEED).
+            error = BETA * (target - differential) - polynomial(NEED, differential);
             rate  = TWO_PI * UNITY_HZ * error;
             if (rate > SLEW)  rate = SLEW;
             if (rate < -SLEW) rate = -SLEW;
@@ -310,9 +292,9 @@ module ts_sampler_hold #(
 
         // The output common mode moves with the swing, and the halves'
         // asymmetry turns that movement into a differential error.
-        common = output_common(differential);
-        voutp  = common + (differential + CM_TO_DM * (common - COMMON[0])) / 2;
-        voutn  = common - (differential + CM_TO_DM * (common - COMMON[0])) / 2;
+        common = polynomial(COMMON, differential);
+        voutp  = common + (differential + CM_TO_DM * (common - polynomial(COMMON, 0.0))) / 2;
+        voutn  = common - (differential + CM_TO_DM * (common - polynomial(COMMON, 0.0))) / 2;
 
         hold_last = hold;
     end

@@ -83,7 +83,7 @@ def amplifier_inputs(gain=5000.0, cubic=2e-6):
     response = gain / (1 + 1j * frequency / 2e3)
     ac = np.column_stack([frequency, response.real, response.imag, np.full(frequency.size, 1e-13)])
     noise = np.column_stack([frequency, np.full(frequency.size, 10e-9)])
-    log = "dc cm_to_dm 0 0.9 1e-9 0.95 0.9 0.9\nslew 6e6\n"
+    log = "dc cm_to_dm 1e-9 0.95 0.9 0.9\nslew 6e6\n"
     return log, transfer, ac, noise
 
 
