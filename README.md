@@ -253,10 +253,10 @@ planted fault runs it again at every corner. The OpenROAD flow of the phase
 generator takes about 2 min 14 s of wall time and 2.8 CPU-minutes on two
 threads.
 
-The clean-clone run of `.ci/run` on commit acb1282 took 25 min 12 s of wall
-time on 8 cores and 178 min of CPU (user and system time of the whole run,
+The clean-clone run of `.ci/run` on commit bfbb09e took 23 min 19 s of wall
+time on 8 cores and 164 min of CPU (user and system time of the whole run,
 from `/usr/bin/time`), with an empty HOME. On a 2-core machine the same CPU
-time needs about 89 min. The sweeps outside CI took 5 min (`make crossed`)
+time needs about 82 min. The sweeps outside CI took 5 min (`make crossed`)
 and about 25 min each (`make sfdr-mismatch`, `make sfdr-range`) with other
 runs beside them.
 
