@@ -47,11 +47,14 @@ build/layout/ts_core.gds: layout/ts_core.tcl
 
 # The datasheet's characteristics table and curves, from the runs of
 # make signoff, make sfdr-mismatch, make crossed and make compensation.
+# DATASHEET_RUNS names the run behind each source, for example
+# DATASHEET_RUNS='--name main="sign-off run of commit 1234abc" --name core=...'
 datasheet: $(VENV)/ready
 	$(PYTHON) scripts/datasheet_table.py --run $(BUILD)/signoff/toughsampler/spec/values.csv \
-		--core $(BUILD)/signoff/ts_core/spec/values.csv \
+		--core $(BUILD)/signoff/ts_core/spec/values.csv --boot $(BUILD)/signoff/ts_boot/spec/values.csv \
 		--mismatch $(BUILD)/signoff/sfdr_mismatch.sim.sfdr/spec/values.csv \
-		--crossed $(BUILD)/signoff/crossed/spec/values.csv --out doc/datasheet_characteristics.rst
+		--crossed $(BUILD)/signoff/crossed/spec/values.csv $(DATASHEET_RUNS) \
+		--out doc/datasheet_characteristics.rst
 	$(PYTHON) scripts/datasheet_curves.py --run $(BUILD)/signoff/toughsampler --core $(BUILD)/signoff/ts_core \
 		--with-ccomp $(BUILD)/signoff/compensation.with --without-ccomp $(BUILD)/signoff/compensation.without \
 		--out doc
@@ -97,8 +100,9 @@ sfdr-typical: all
 # temperature and passives that the specification's ranges allow.
 crossed: all
 	signoff sim sweeps/crossed.toml switch stability startup offset -j 4 --out $(BUILD)/signoff/crossed
+	signoff sim sweeps/crossed.toml sfdr --corner ff_hot_low --out $(BUILD)/signoff/crossed-sfdr
 	$(PYTHON) scripts/crossed_table.py --values $(BUILD)/signoff/crossed/spec/values.csv \
-		--out doc/crossed_corners.rst
+		$(BUILD)/signoff/crossed-sfdr/spec/values.csv --out doc/crossed_corners.rst
 
 # The sfdr bench over five fixed mismatch seeds at tt.
 sfdr-mismatch: all

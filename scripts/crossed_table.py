@@ -13,7 +13,7 @@ from pathlib import Path
 def main():
     parser = argparse.ArgumentParser(description="Write the crossed-corner results as a reStructuredText table.")
     parser.add_argument("--config", default="sweeps/crossed.toml")
-    parser.add_argument("--values", default="build/signoff/crossed/spec/values.csv")
+    parser.add_argument("--values", nargs="+", default=["build/signoff/crossed/spec/values.csv"])
     parser.add_argument("--out", default="doc/crossed_corners.rst")
     arguments = parser.parse_args()
 
@@ -21,19 +21,22 @@ def main():
     corners = [corner["name"] for corner in config["corner"]]
     rows = {row["name"]: row for row in config["spec"]}
 
-    table = Path(arguments.values)
-    if not table.is_file():
-        sys.exit(f"crossed_table: {table} is missing, run make crossed first")
     values = {}
-    with table.open() as handle:
-        for record in csv.DictReader(handle):
-            values[(record["row"], record["where"])] = float(record["value"])
+    for table in map(Path, arguments.values):
+        if not table.is_file():
+            sys.exit(f"crossed_table: {table} is missing, run make crossed first")
+        with table.open() as handle:
+            for record in csv.DictReader(handle):
+                values[(record["row"], record["where"])] = float(record["value"])
 
     lines = []
     for row_name, row in rows.items():
         limit = f"at most {row['max']}" if "max" in row else f"at least {row['min']}"
         cells = []
         for corner in corners:
+            if corner not in row.get("corners", corners):
+                cells.append("")
+                continue
             if (row_name, corner) not in values:
                 cells.append("not run")
                 continue

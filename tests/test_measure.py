@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from measure import function, spectrum
+from measure import function, separation, spectrum
 from measure.waves import WaveError, Waves, crossings, read
 
 CASES = "tests/cases"
@@ -277,3 +277,56 @@ def test_netlist_port_count_mismatch_fails(tmp_path):
     (tmp_path / "top.spice").write_text(".subckt top in out\n.ends\n")
     with pytest.raises(NetlistError):
         mosfets(tmp_path / "top.spice", ("xdut", "top", ["pin"]), root=tmp_path)
+
+
+# ---------------------------------------------------------------- switch Vgs separation
+
+def order_run(input_slope=-0.027, bottom_slope=-0.005, precharge_slope=0.030, lag=0.3, levels=None):
+    """Static levels in a scrambled order, each applied in slot 12, Vgs built from known slopes."""
+    if levels is None:
+        levels = 0.9 + 0.4 * np.array([0.1, -0.9, 0.7, -0.3, 1.0, -0.6, 0.3, -1.0, 0.5, -0.1, 0.9, -0.5, 0.0,
+                                       0.8, -0.7, 0.2, -0.4, 0.6])
+    conversion = 16 * SLOT
+    time = np.arange(0, (len(levels) + 1) * conversion, SLOT / 100)
+    slot = (time / SLOT) % 16
+    index = np.clip(((time - 12 * SLOT) // conversion).astype(int) + 1, 0, len(levels))
+    padded = np.concatenate([[0.9], levels])
+    level, previous = padded[index], padded[np.maximum(index - 1, 0)]
+    tracking = (slot >= 1) & (slot < 3.5)
+    columns = {"time": time, "vdda": np.full_like(time, SUPPLY),
+               "ph1": np.where(tracking, SUPPLY, 0.0),
+               "ph1e": np.where((slot >= 1) & (slot < 3), SUPPLY, 0.0),
+               "ph2": np.where((slot >= 5) | (slot < 0.5), SUPPLY, 0.0),
+               "vinp": level}
+    precharge = level - 0.008 - lag * np.maximum(level - previous, 0)
+    columns["botp"] = np.where(tracking, level, previous)
+    columns["ccp"] = np.where(tracking, 2.5, precharge)
+    vgs = 1.6 + input_slope * level + bottom_slope * previous + precharge_slope * precharge
+    columns["gp"] = np.where(tracking, level + vgs, 0.0)
+    return Waves(columns)
+
+
+def test_separation_recovers_known_slopes():
+    results = separation.figures(order_run())
+    assert results["slope_input_mv_per_v"] == pytest.approx(-27 + 30, abs=0.5)
+    assert results["slope_bottom_mv_per_v"] == pytest.approx(-5, abs=0.5)
+    assert results["slope_precharge_mv_per_v"] == pytest.approx(30, abs=0.5)
+    assert results["precharge_short_mv"] == pytest.approx(8 + 0.3 * 0.4 * 1.6 * 1000, abs=1)
+
+
+def test_separation_tells_bottom_from_input():
+    results = separation.figures(order_run(input_slope=-0.005, bottom_slope=-0.027))
+    assert results["slope_input_mv_per_v"] == pytest.approx(-5 + 30, abs=0.5)
+    assert results["slope_bottom_mv_per_v"] == pytest.approx(-27, abs=0.5)
+
+
+def test_separation_leaves_out_a_steady_precharge():
+    results = separation.figures(order_run(lag=0.0))
+    assert "slope_precharge_mv_per_v" not in results
+    assert results["slope_input_mv_per_v"] == pytest.approx(-27 + 30, abs=0.5)
+    assert results["precharge_short_mv"] == pytest.approx(8, abs=0.1)
+
+
+def test_separation_refuses_a_monotonic_record():
+    with pytest.raises(WaveError):
+        separation.figures(order_run(levels=np.linspace(0.5, 1.3, 18)))
