@@ -10,8 +10,8 @@ from .waves import WaveError, crossings, read
 
 SETTLE = 20e-9
 BEFORE = 1e-9
-CONDITION_LIMIT = 100
-SHORTFALL_SPAN = 5e-3
+CONDITION_LIMIT = 5
+SHORTFALL_SPAN = 20e-3
 
 
 def conversion_table(waves, supply):
@@ -53,7 +53,8 @@ def slopes(table):
     if separable:
         columns.append(shortfall)
     basis = np.column_stack(columns)
-    if np.linalg.cond(basis) > CONDITION_LIMIT:
+    spread = basis[:, 1:] - basis[:, 1:].mean(axis=0)
+    if np.linalg.cond(spread / spread.std(axis=0)) > CONDITION_LIMIT:
         raise WaveError("the input, old bottom plate and precharge levels do not vary independently")
     coefficients, *_ = np.linalg.lstsq(basis, vgs_sample, rcond=None)
     residual = vgs_sample - basis @ coefficients
