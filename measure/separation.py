@@ -10,7 +10,8 @@ from .waves import WaveError, crossings, read
 
 SETTLE = 20e-9
 BEFORE = 1e-9
-CONDITION_LIMIT = 5
+CONDITION_LIMIT = 8
+CORRELATION_LIMIT = 0.8
 SHORTFALL_SPAN = 20e-3
 
 
@@ -54,7 +55,8 @@ def slopes(table):
         columns.append(shortfall)
     basis = np.column_stack(columns)
     spread = basis[:, 1:] - basis[:, 1:].mean(axis=0)
-    if np.linalg.cond(spread / spread.std(axis=0)) > CONDITION_LIMIT:
+    if abs(np.corrcoef(inputs, bottoms)[0, 1]) > CORRELATION_LIMIT or \
+            np.linalg.cond(spread / spread.std(axis=0)) > CONDITION_LIMIT:
         raise WaveError("the input, old bottom plate and precharge levels do not vary independently")
     coefficients, *_ = np.linalg.lstsq(basis, vgs_sample, rcond=None)
     residual = vgs_sample - basis @ coefficients
