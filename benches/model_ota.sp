@@ -3,10 +3,11 @@
 * model_ota.sp : amplifier and bias in hold, for the model's parameters
 * ----------------------------------------------------------------------------
 *
-* The amplifier is opened: its inputs are driven at the hold common mode and
-* its outputs carry the load of the next stage and of the flipped sampling
-* capacitors. measure/model_fit.py reads the "dc cm_to_dm" and "slew" lines
-* and the transfer, gain and noise files.
+* The amplifier is opened: its inputs are driven at the hold common mode, and
+* over 0.1 V either side of it for the transfer, and its outputs carry the
+* load of the next stage and of the flipped sampling capacitors.
+* measure/model_fit.py reads the "dc cm_to_dm" and "slew" lines and the
+* transfer, gain and noise files.
 
 * ---------------------------------------------------------------- supplies
 vdda     vdda  0 {vdd}
@@ -40,20 +41,34 @@ xflipn   outn 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 .control
 set num_threads=1
 
-* ---------------------------------------------------------------- transfer
+* ---------------------------------------------------------------- transfer over the input common mode
+* one sweep a level, appended to one file under one header line
+set commons = ( -0.10 -0.05 0 0.05 0.10 )
 op
 let halfvdd = v(incm)
-dc vid -0.4m 0.4m 2u
 set wr_singlescale
 set wr_vecnames
-wrdata model_ota_dc.txt v(outp) v(outn)
+foreach shift $commons
+  setplot op1
+  let level = halfvdd + $shift
+  alter vincm dc = $&level
+  dc vid -0.4m 0.4m 4u
+  wrdata model_ota_dc.txt v(outp) v(outn) v(incm)
+  set appendwrite
+  unset wr_vecnames
+  destroy
+end
+unset appendwrite
+set wr_vecnames
+setplot op1
+alter vincm dc = $&halfvdd
 
 * ---------------------------------------------------------------- common mode to differential
 * CMREF 50 mV up moves the output common mode, and any differential output
 * that follows is the halves' conversion
 setplot op1
-let cmhigh = halfvdd + 0.05
-alter vref dc = $&cmhigh
+let refhigh = halfvdd + 0.05
+alter vref dc = $&refhigh
 op
 let dm_ref = v(outp) - v(outn)
 let cm_ref = (v(outp) + v(outn)) / 2

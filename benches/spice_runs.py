@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path.cwd()
@@ -43,17 +44,27 @@ def join(name, folder, header, netlist, replace=()):
     return path
 
 
-def run_all(names, folder, decks, outputs):
-    """Runs the decks side by side; exits if one fails or leaves an output missing."""
-    runs = {}
-    for name in names:
-        log = open(folder / f"{name}.log", "w")
-        runs[name] = (subprocess.Popen(["ngspice", "-b", str(decks[name])], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)}),
-                      log)
+def run_all(names, folder, decks, outputs, at_once=2):
+    """Runs the decks, at_once at a time; exits if one fails or leaves an output missing."""
+    waiting = list(names)
+    running = {}
     failed = []
-    for name, (process, log) in runs.items():
-        process.wait()
+    while waiting or running:
+        while waiting and len(running) < at_once:
+            name = waiting.pop(0)
+            log = open(folder / f"{name}.log", "w")
+            running[name] = (subprocess.Popen(["ngspice", "-b", str(decks[name])], cwd=folder, stdout=log,
+                                              stderr=subprocess.STDOUT,
+                                              env={**os.environ, "SPICE_USERINIT_DIR": str(folder)}),
+                             log)
+        # wait for the first of the running decks to end
+        while True:
+            ended = [key for key, (process, _) in running.items() if process.poll() is not None]
+            if ended:
+                name = ended[0]
+                break
+            time.sleep(0.5)
+        process, log = running.pop(name)
         log.close()
         text = (folder / f"{name}.log").read_text(errors="replace")
         if process.returncode != 0 or re.search(r"^(Error|Fatal)|simulation\(s\) aborted", text, re.MULTILINE):

@@ -12,7 +12,7 @@ module ts_sampler_tb;
     localparam real HALF_CLK  = 31.25;
     localparam real PEAK      = 0.3565;   // -1 dBFS on each pin
     localparam real PERIOD_NS = 1000.0;
-    localparam int  WARM_UP   = 4;
+    localparam int  WARM_UP   = 3;      // as the transistor sfdr testbench
 
     // ------------------------------------------------------------------------
     // Run settings
@@ -59,7 +59,7 @@ module ts_sampler_tb;
     // Source and sampler
     // ------------------------------------------------------------------------
 
-    real vsrcp, vsrcn, voutp, voutn, vgsp, vgsn;
+    real vsrcp, vsrcn, voutp, voutn, vgsp, vgsn, top_common;
     real angle;
 
     always @(negedge tick) begin
@@ -70,7 +70,7 @@ module ts_sampler_tb;
 
     ts_sampler #(.STEP_NS(STEP_NS)) dut (
         .tick, .noise_on(noise != 0), .noise_seed(seed), .PH1E, .PH1, .PH2, .PHR,
-        .vsrcp, .vsrcn, .voutp, .voutn, .vgsp, .vgsn);
+        .vsrcp, .vsrcn, .voutp, .voutn, .vgsp, .vgsn, .top_common);
 
     // ------------------------------------------------------------------------
     // Record at the end of each hold
@@ -83,7 +83,7 @@ module ts_sampler_tb;
 
     always @(negedge HOLD) begin
         if (held >= WARM_UP)
-            $fwrite(file, "%.12e %.12e %.12e\n", voutp - voutn, vgsp, vgsn);
+            $fwrite(file, "%.12e %.12e %.12e %.12e\n", voutp - voutn, vgsp, vgsn, top_common);
         held++;
         if (held == WARM_UP + samples) begin
             $fclose(file);
