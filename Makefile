@@ -14,7 +14,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 .PHONY: all logic-test unit-test signoff test benches sfdr-typical layout-png datasheet crossed sfdr-mismatch sfdr-range compensation clean
 
-all: $(VENV)/ready $(BUILD)/ts_phase.spice $(BUILD)/ts_phase_events.spice build/layout/ts_core.gds
+all: $(VENV)/ready $(BUILD)/ts_phase.spice $(BUILD)/ts_phase_events.spice build/layout/ts_core.gds \
+	build/layout/ts_boot.gds
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -45,6 +46,9 @@ $(BUILD)/ts_phase_events.spice: $(BUILD)/ts_phase.spice scripts/phase_events.py
 build/layout/ts_core.gds: layout/ts_core.tcl
 	$(MAGIC) layout/ts_core.tcl
 
+build/layout/ts_boot.gds: layout/ts_boot.tcl
+	$(MAGIC) layout/ts_boot.tcl
+
 # The datasheet's characteristics table and curves, from the runs of
 # make signoff, make sfdr-mismatch, make crossed and make compensation.
 # DATASHEET_RUNS names the run behind each source, for example
@@ -59,8 +63,9 @@ datasheet: $(VENV)/ready
 		--with-ccomp $(BUILD)/signoff/compensation.with --without-ccomp $(BUILD)/signoff/compensation.without \
 		--out doc
 
-layout-png: build/layout/ts_core.gds
-	$(PYTHON_EXE) layout/ts_core_png.py $< doc/ts_core_layout.png
+layout-png: build/layout/ts_core.gds build/layout/ts_boot.gds
+	$(PYTHON_EXE) layout/cell_png.py build/layout/ts_core.gds doc/ts_core_layout.png
+	$(PYTHON_EXE) layout/cell_png.py build/layout/ts_boot.gds doc/ts_boot_layout.png
 
 logic-test: $(VENV)/ready
 	$(PYTHON) tests/logic/run_logic.py --rtl rtl/ts_phase.sv --build $(BUILD)/logic

@@ -11,13 +11,26 @@
 .subckt ts_boot VDD VSS CK KICK IN G CC CB
 
 * ---------------------------------------------------------------- clock ------
-* minimum inverters, they drive a few gates only
+* mcks starves the pull-up, so ckb rises in about 0.7 ns and the discharge
+* stack below turns on gently
 xmckn  ckb  CK   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmckp  ckb  CK   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmckp  ckb  CK   cks  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmcks  cks  VSS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------- kick ------
+* When KICK falls, kb rises slowly through the starved pull-up into the
+* 32 fF of cramp, so k falls over 2 to 3 ns, 5 to 7 ns after KICK, and the
+* park devices can follow q down. A fast edge kicked q 0.45 V below ground.
 xmk1n  kb   KICK VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmk1p  kb   KICK VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmk2n  k    kb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmk1p  kb   KICK ks   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmks   ks   VSS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4   nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcramp kb   VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* 1 um: holds k near ground while q follows a hold output to CM
+xmk2n  k    kb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk2p  k    kb   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* keeper: once k is low it holds kb at VDD, which the starved pull-up alone
+* cannot do when a step of IN reaches kb through the channel of mpk3
+xmkk   kb   k    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- boot capacitor
 * 250 fF: about ten times the gate-node parasitics
@@ -39,19 +52,26 @@ xmpn2  p    CK   CB   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 a
 xmpu   p    G    t    t    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- turn-off path
-* cascode at VDD keeps the discharge device within 1.98 V of G
-xmdc   G    VDD  x    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* G falls through two cascodes in series. mdt, gated by t, takes the top of
+* G's swing and mdc, gated at VDD, the rest, so with a pin at 1.98 V neither
+* sees more than about 1.6 V at turn-off. Once t has dipped with the boot
+* capacitor, mdv, gated at VDD, finishes the discharge. mdt and mdv are
+* minimum because the boot capacitor charges mid at every turn-on.
+xmdt   G    t    mid  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdv   G    VDD  mid  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdc   mid  VDD  x    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdn   x    ckb  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum: holds x at VDD while the switch is on, because a cascode source
-* left at VDD less a threshold puts G - x above 1.98 V with a pin at 1.98 V
-xmdp   x    ckb  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 1 um: lifts x, and mid through mdc, at turn-on before G has risen, so VDD
+* rather than the boot capacitor supplies most of mid's charge
+xmdp   x    ckb  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- compensation
 * 1 um: joins the compensation capacitor to the gate node with mpass
 xmcc   CC   p    t    t    sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum: charges Ccomp to IN within the 156 ns window of the hold drivers
 xmpre  IN   q    CC   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 27 fF: lifts q by about 0.85 VDD, enough for IN = 1.21 V at ss_cold
+* 27 fF: lifts q by about three quarters of VDD, enough for IN = 1.21 V at
+* ss_cold
 xcq    q    k    sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 * Two PMOS diodes, each in its own well, bound q - IN to about 1.2 V at ff and
 * 2.2 V at ss, where the kick stays below them. They let q follow a pin that
@@ -63,19 +83,13 @@ xmcl2  IN   IN   qcl  qcl  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 a
 * at 1.98 V the park cascode mpk1 keeps its drain within 1.98 V of y. A PMOS
 * here would need its well at q, and VDD would forward-bias it while q parks.
 xmcl3  q    q    VDD  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* park q at IN outside KICK; y is a cascode at t against the kicked q
-xmpk1  q    t    y    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* park q at IN outside KICK, y a cascode at t against the kicked q. Sized
+* with mpk3 to catch q at KICK's end with a pin at 0 V.
+xmpk1  q    t    y    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmpk2  y    G    IN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * The park also runs between the switch's turn-off and KICK, so the kick
 * starts from the present IN (a hold driver's output moves to CM on PHR), and
 * it catches q as KICK falls, which would otherwise kick q below ground.
-xmpk3  y    kb   IN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpk3  y    kb   IN   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---------------------------------------------------------------- wire loads (estimate)
-cwg    G    VSS  2f
-cwt    t    VSS  1f
-cwp    p    VSS  1f
-cwq    q    VSS  0.5f
-cwcb   CB   VSS  12f
-cwk    k    VSS  1f
 .ends ts_boot

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# ts_core_png.py : picture of the drawn core for the docs
+# cell_png.py : picture of a drawn cell for the docs
 # ----------------------------------------------------------------------------
 # Run with $PYTHON_EXE, which carries KLayout's Python module.
 
@@ -8,8 +8,9 @@ import sys
 
 import klayout.lay as lay
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ts_core.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/ts_core_layout.png"
+if len(sys.argv) != 3:
+    raise SystemExit("usage: cell_png.py LAYOUT.gds PICTURE.png")
+gds, png = sys.argv[1:]
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 view = lay.LayoutView()
