@@ -70,6 +70,11 @@ xmdp   x    ckb  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xmcc   CC   p    t    t    sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum: charges Ccomp to IN within the 156 ns window of the hold drivers
 xmpre  IN   q    CC   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* q is kicked once, so it stays put while a pin rises during KICK, and mpre
+* alone left Ccomp up to 0.5 V short of a rising input. mpp, on while G is
+* low, carries the upper part of the range, where mpre starves. Minimum, in
+* the well at t.
+xmpp   CC   G    IN   t    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 27 fF: lifts q by about three quarters of VDD, enough for IN = 1.21 V at
 * ss_cold
 xcq    q    k    sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7

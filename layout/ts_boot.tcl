@@ -138,31 +138,32 @@ nfet xmdv  31.2 0.42 G   VDD  mid
 nfet xmdt  32.5 0.42 G   t    mid
 
 # well at t
-rect nwell 34.0 0 40.5 2.85
+rect nwell 34.0 0 41.8 2.85
 tap nsubdiff 34.2 t
 pfet xmpu   35.3 0.42 0.15 p   G t
 pfet xmpass 36.6 2    0.15 G   p t
 pfet xmc2   37.9 1    0.15 VDD G t
 pfet xmcc   39.2 1    0.15 CC  p t
+pfet xmpp   40.5 0.42 0.15 CC  G IN
 
 # park and precharge NMOS
-nfet xmpk1 41.6 0.84 q  t  y
-nfet xmpk3 42.9 2    y  kb IN
-nfet xmpre 44.2 0.42 CC q  IN
-nfet xmcl3 45.5 0.42 q  q  VDD
-tap psubdiff 46.8 VSS
+tap psubdiff 42.9 VSS
+nfet xmpk1 44.2 0.84 q  t  y
+nfet xmpk3 45.5 2    y  kb IN
+nfet xmpre 46.8 0.42 CC q  IN
+nfet xmcl3 48.1 0.42 q  q  VDD
 
 # the two clamp diodes, each in the well of its own source
-rect nwell 48.4 0 50.9 1.7
-tap nsubdiff 48.5 q
-pfet xmcl1 49.6 0.84 0.15 qcl qcl q
-rect nwell 52.7 0 55.2 1.7
-tap nsubdiff 52.8 qcl
-pfet xmcl2 53.9 0.84 0.15 IN IN qcl
+rect nwell 49.7 0 52.2 1.7
+tap nsubdiff 49.8 q
+pfet xmcl1 50.9 0.84 0.15 qcl qcl q
+rect nwell 54.0 0 56.5 1.7
+tap nsubdiff 54.1 qcl
+pfet xmcl2 55.2 0.84 0.15 IN IN qcl
 
 # ---------------------------------------------------------------- links
 # m3 from the lower track of a net to its upper track
-set links {k 15.2 kb 16.5 VSS 17.9 ckb 21.6 VDD 30.2 G 33.6 p 36.3 t 38.2 q 44.8 qcl 50.8 IN 55.0}
+set links {k 15.2 kb 16.5 VSS 17.9 ckb 21.6 VDD 30.2 G 33.6 p 36.3 t 38.2 q 46.1 qcl 52.1 IN 56.3}
 foreach {net x} $links {
     riser metal3 $x [low $net] [high $net] 0.4
     via via2 $x [low $net]
@@ -190,16 +191,16 @@ touch above t 35.0
 
 # the kick capacitor beside the park devices, k from below, q from the left
 # on the q link
-set xkick 49.0
+set xkick 50.3
 set ykick 11.0
 box position [um [expr {$xkick - 2.78}]] [um [expr {$ykick - 2.05}]]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcq w 3.7 l 3.7 nx 1 ny 1
-riser metal3 48.5 [low k] [expr {$ykick - 1.9}] 0.4
-via via2 48.5 [low k]
-touch below k 48.5
-riser metal3 44.8 [high q] $ykick 0.4
-via via3 44.8 $ykick
-rect metal4 44.6 [expr {$ykick - 0.2}] 46.9 [expr {$ykick + 0.2}]
+riser metal3 49.8 [low k] [expr {$ykick - 1.9}] 0.4
+via via2 49.8 [low k]
+touch below k 49.8
+riser metal3 46.1 [high q] $ykick 0.4
+via via3 46.1 $ykick
+rect metal4 45.9 [expr {$ykick - 0.2}] 48.2 [expr {$ykick + 0.2}]
 
 # kb's ramp capacitor at the left end, VSS on its bottom plate
 set xramp 8.0

@@ -81,11 +81,23 @@ def figures(waves):
     return results
 
 
+def sine_figures(waves):
+    """Spread of Vgs at turn-on and at the sampling instants of a moving input."""
+    supply = float(np.median(waves["vdda"]))
+    table = conversion_table(waves, supply)
+    return {
+        "vgs_spread_sine_mv": 1e3 * np.ptp(table[:, 1]),
+        "vgs_spread_turn_on_mv": 1e3 * np.ptp(table[:, 0]),
+        "precharge_short_mv": 1e3 * float(np.abs(table[:, 5] - table[:, 4]).max()),
+    }
+
+
 def main(arguments):
-    if len(arguments) != 1:
-        raise SystemExit("usage: python3 -m measure.separation WAVEFORM_FILE")
+    modes = {"--order": figures, "--sine": sine_figures}
+    if len(arguments) != 2 or arguments[0] not in modes:
+        raise SystemExit("usage: python3 -m measure.separation --order|--sine WAVEFORM_FILE")
     try:
-        results = figures(read(arguments[0]))
+        results = modes[arguments[0]](read(arguments[1]))
     except (WaveError, ValueError) as error:
         raise SystemExit(f"separation: {error}")
     for name, value in results.items():

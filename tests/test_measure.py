@@ -330,3 +330,14 @@ def test_separation_leaves_out_a_steady_precharge():
 def test_separation_refuses_a_monotonic_record():
     with pytest.raises(WaveError):
         separation.figures(order_run(levels=np.linspace(0.5, 1.3, 18)))
+
+
+def test_sine_figures_spread_of_a_known_vgs():
+    results = separation.sine_figures(order_run(bottom_slope=0.0, precharge_slope=0.0, lag=0.0))
+    assert results["vgs_spread_sine_mv"] == pytest.approx(0.027 * 0.8 * 1000, abs=0.05)
+    assert results["precharge_short_mv"] == pytest.approx(8, abs=0.1)
+
+
+def test_separation_needs_its_mode():
+    with pytest.raises(SystemExit):
+        separation.main([f"{CASES}/waves_good.txt"])
