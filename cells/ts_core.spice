@@ -15,10 +15,12 @@ xswp   VINP GP   BOTP VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.99 as=1.
 xswn   VINN GN   BOTN VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.99 as=1.86 pd=6.66 ps=13.24
 
 * ---------------------------------------------------------------- compensation
-* 13.9 fF: returns the input-following charge of the gate node, set by a
-* sweep at tt (Vgs spread 38 mV without it)
-xccp   CCP  CBP  sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-xccn   CCN  CBN  sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+* 17.5 fF: returns the input-following charge of the drawn driver's gate
+* node. Sized on the extracted driver between the static balance (21.6 fF)
+* and the sine's smallest spread, because the input moves after the
+* precharge ends.
+xccp   CCP  CBP  sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xccn   CCN  CBN  sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 
 * ---------------------------------------------------------------- sampling capacitors
 * four 250 fF units each (1 pF for kT/C), top plate on the amplifier side

@@ -75,7 +75,8 @@ set pitch  14.0
 set row    8.7
 set unit   {sky130::sky130_fd_pr__cap_mim_m3_1 w 11 l 11 nx 1 ny 1}
 set switch {sky130::sky130_fd_pr__nfet_01v8 w 3 l 0.15 nf 2 guard 1 viagr 100}
-set comp   {sky130::sky130_fd_pr__cap_mim_m3_1 w 2.45 l 2.45 nx 1 ny 1}
+set side   2.8
+set comp   [list sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side nx 1 ny 1]
 set xs     -47.5
 set ys     0.6
 set riser  -44.5
@@ -156,7 +157,9 @@ pinpair GP   GN   metal1 [expr {$xs - 1.95}] [expr {$ys - 1.0}] [expr {$xs - 1.6
 pinpair BOTP BOTN metal2 -20.0 0.6 -19.0 1.8
 pinpair TOPP TOPN metal5 $riser 0.0 [expr {$riser + 2}] 2.0
 pinpair CCP  CCN  metal4 [expr {$xs - 1.6}] 6.2 [expr {$xs + 0.1}] 7.8
-pinpair CBP  CBN  metal4 [expr {$xs + 1.7}] 6.0 [expr {$xs + 2.1}] 8.0
+# the bottom plate's strip moves out by half of any growth of the plate
+set strip [expr {$xs + 1.7 + ($side - 2.45) / 2}]
+pinpair CBP  CBN  metal4 $strip 6.0 [expr {$strip + 0.4}] 8.0
 pinpair VSS  VSS  metal1 [expr {$xs + 0.97}] [expr {$ys + 0.2}] [expr {$xs + 1.13}] [expr {$ys + 1.2}]
 
 # ---------------------------------------------------------------- output
