@@ -118,14 +118,14 @@ sfdr-range: all
 	signoff sim signoff/toughsampler.toml sfdr --corner ss_hot,ss_cold --at incm=-0.1,0.1 -j 4 \
 		--out $(BUILD)/signoff/sfdr-range
 
-# The schematic core with and without Ccomp: static spread, SFDR, HD2, HD3
-# and the sine's Vgs spread at the sampling instants, at tt and ss_cold, on
-# the transistors and on the model.
+# The drawn driver on the schematic core with and without Ccomp: static and
+# scrambled-order spread, the sine's spread at the sampling instants, SFDR,
+# HD2 and HD3, at tt and ss_cold, on the transistors and on the model.
 compensation: all
 	mkdir -p $(BUILD)/sweeps
 	sed '/^xcc[pn] /d' cells/ts_core.spice > $(BUILD)/sweeps/ts_core_no_ccomp.spice
-	signoff sim sweeps/compensation.toml switch sfdr model -j 4 --out $(BUILD)/signoff/compensation.with
-	signoff sim sweeps/compensation.toml switch sfdr model -j 4 --out $(BUILD)/signoff/compensation.without \
+	signoff sim sweeps/compensation.toml switch order sine sfdr model -j 4 --out $(BUILD)/signoff/compensation.with
+	signoff sim sweeps/compensation.toml switch order sine sfdr model -j 4 --out $(BUILD)/signoff/compensation.without \
 		-D core=$(BUILD)/sweeps/ts_core_no_ccomp.spice
 
 # ----------------------------------------------------------------------------

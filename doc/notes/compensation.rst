@@ -6,117 +6,141 @@
 Charge-sharing compensation of the input switch
 =============================================
 
-1. Result
+1. Design
 =========
 
-The function testbench (``benches/function.sp``) was run at tt (1.8 V, 27 C)
-on the schematic, once as designed and once with the two compensation
-capacitors of ts_core deleted. Vgs of each input switch was read at the
-sampling instant (fall of PH1E) of the 16 static levels, pins from 0.50 V to
-1.30 V. The following table gives the spread of Vgs over the 16 levels.
+Before turn-on the gate node of the input switch is at ground while the input
+sits at VIN. Every gate-node capacitance other than the boot capacitor and
+the channel therefore draws a charge that follows VIN at turn-on, and Vgs
+falls as the input rises. Ccomp is precharged to VIN while the switch is off
+and joins the gate node at turn-on with its bottom plate on the boot
+capacitor's, so it returns that charge. Two switches precharge it: the NMOS
+mpre, whose gate q is kicked above IN at the start of KICK, and the PMOS mpp,
+gated by G, which conducts at the top of the range whenever the switch is
+off. Ccomp is 17.5 fF (2.8 um square MIM) on each side.
+
+2. Separating the terms
+=======================
+
+Near Nyquist the input, the previous held output (the bottom plate before
+turn-on) and the precharge level are all sines of one frequency, so a fit to
+the sfdr record cannot tell their effects apart. ``benches/switch_order.sp``
+applies the 16 static levels of the switch bench twice, in a fixed scrambled
+order, so that the input and the old bottom plate vary independently.
+``measure/separation.py`` fits Vgs at the sampling instant to the input, the
+old bottom plate and the precharge shortfall (input at the end of KICK minus
+Ccomp's level), and reports the slopes in mV per volt. The bench is part of
+``make compensation`` (testbench ``order``).
+
+The runs below were made at tt on the schematic driver and the schematic
+core, before and after the change of section 3 (``signoff sim
+sweeps/compensation.toml order``, the core without Ccomp made by the
+Makefile).
 
 .. list-table::
    :header-rows: 1
 
    * - Circuit
-     - Vgs, VINP side
-     - Spread, VINP side
-     - Spread, VINN side
-   * - Ccomp connected (13.5 fF)
-     - 1.562 to 1.567 V
-     - 4.8 mV
-     - 5.9 mV
-   * - Ccomp removed
-     - 1.615 to 1.580 V
-     - 36.2 mV
-     - 33.7 mV
+     - Input slope
+     - Old bottom plate
+     - Precharge slope
+     - Largest shortfall
+   * - no Ccomp
+     - -26.6 mV/V
+     - -5.4 mV/V
+     - (none)
+     - (none)
+   * - Ccomp 13.9 fF, mpre alone
+     - -25.6 mV/V (+21.3 net)
+     - -5.2 mV/V
+     - +46.9 mV/V
+     - 561 mV
+   * - Ccomp 13.9 fF, mpre and mpp
+     - +20.5 mV/V net
+     - -5.0 mV/V
+     - too small to fit
+     - 7.9 mV
 
-Without Ccomp, Vgs falls as the input rises, as the charge-sharing algebra
-predicts (Cp about 1/20 of the gate-node total). With Ccomp the remaining
-spread is below 6 mV. The run with Ccomp connected was ``signoff sim
-signoff/toughsampler.toml function --corner tt`` on the revision before the
-top-plate switches were widened; the run without Ccomp used a copy of the same
-cells outside the repository, with the same deck. The sign-off run of the
-present revision gives 6.7 mV at tt with Ccomp. Both runs gave held errors of 0.25 mV,
-because the 1 kohm source and the 6 um switch already keep the track-phase
-error small at DC.
+The bottom-plate memory is small (5 mV per volt of the previous held
+output). The one-sided term of the sine came from the precharge. q is kicked
+once, from the input at the start of KICK, and stays put while the pin moves
+for the 719 ns of KICK. A falling pin keeps mpre on, but a pin that rises by
+more than about 0.4 V leaves mpre below threshold, and Ccomp stayed up to
+0.56 V short of the input. On the sfdr record at tt the shortfall reached
+0.22 V on rising stretches of the sine, which is why Vgs stayed flat while
+the input rose and climbed while it fell. The static sweep, whose levels
+rise by 53 mV at a time, never showed it.
 
-2. Sizing
-=========
+3. Fix
+======
 
-Ccomp was first 20 fF, from an estimate of the gate-node parasitics. A sweep
-of its size in a testbench of ts_boot and ts_core alone at tt showed the
-spread changing sign near 13.5 fF (20 fF over-compensated, +17 mV over
-0.41 to 1.21 V). Ccomp is a MIM capacitor, so its tracking of the device
-parasitics over corners is judged by the row vgs_spread at every corner.
+mpp (PMOS, 0.42/0.15 um, in the well at t) joins Ccomp to IN while G is low.
+It conducts where mpre starves, at the top of the range, and is off during
+track because its gate is the boosted G. With it the largest shortfall over
+the scrambled levels is 7.9 mV at tt and 20.5 mV at ss_cold on the schematic,
+and 4 to 24 mV over the four corners on the drawn driver with Ccomp at
+17.5 fF.
 
-3. Precharge level
-==================
+4. Sizing on the drawn driver
+=============================
 
-The precharge of Ccomp reaches the input to within 0.1 mV while KICK is high.
-When KICK falls, the edge couples through the overlap of the precharge
-switch and leaves the top of Ccomp 24 mV below the input at turn-on
-(``ccomp_precharge_mv``, tt). The offset is the same at every input level, so
-it moves Vgs by about 1 mV and not its spread.
-
-4. Near Nyquist
-===============
-
-The compensation balances the gate charge at turn-on. An input that moves
-between the end of the precharge and the sampling instant still moves Vgs,
-so the track phase was moved next to the end of the precharge: the sampling
-instant now comes 156 ns after PH2 falls instead of 406 ns. ``make
-compensation`` runs the ``switch`` and ``sfdr`` testbenches on the schematic
-core, once as designed and once with the two Ccomp deleted (a copy made by
-the Makefile), with the present ts_boot, ts_flip and ts_ota. The results are
-given in the following table.
+The drawn driver puts much more input-following capacitance on the gate node
+than its schematic estimate: 12.7 fF in the driver alone (the gate wiring,
+and the wiring and n-well of t, which swings with the input), against 3 fF.
+On the extracted driver without Ccomp the static Vgs falls by 69 mV per volt
+of input at tt, and the 16-level spread is 62 mV, past the 40 mV limit.
+Ccomp was therefore sized again on the extracted driver and core
+(``benches/switch.sp``, ``switch_order.sp`` and ``switch_sine.sp``, the sine
+of the sfdr bench on the drivers and core alone). The results at tt are given
+below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt, Ccomp
-     - tt, no Ccomp
-     - ss_cold, Ccomp
-     - ss_cold, no Ccomp
-   * - Vgs spread, 16 static levels
-     - 13.5 mV
-     - 26.4 mV
-     - 19.6 mV
-     - 23.1 mV
-   * - Vgs spread at the sampling instants of the sine
-     - 21.4 mV
-     - 15.4 mV
-     - 24.7 mV
-     - 12.5 mV
-   * - SFDR
-     - 116.0 dB
-     - 121.3 dB
-     - 89.8 dB
-     - 89.9 dB
-   * - HD2
-     - -135.8 dBc
-     - -138.1 dBc
-     - -95.5 dBc
-     - -95.5 dBc
-   * - HD3
-     - -116.0 dBc
-     - -121.3 dBc
-     - -90.3 dBc
-     - -90.2 dBc
+   * - Ccomp
+     - 16 levels
+     - Scrambled levels
+     - Sine, at turn-on
+     - Sine, sampling instant
+   * - none
+     - 62.2 mV
+     - 53.5 mV
+     - 50.3 mV
+     - 44.6 mV
+   * - 13.9 fF (2.45 um)
+     - 25.7 mV
+     - 19.2 mV
+     - 16.5 mV
+     - 17.2 mV
+   * - 17.5 fF (2.8 um)
+     - 15.7 mV
+     - 9.6 mV
+     - 7.6 mV
+     - 13.1 mV
+   * - 21.6 fF (3.1 um)
+     - 6.5 mV
+     - 4.6 mV
+     - 3.2 mV
+     - 15.6 mV
+   * - 26.3 fF (3.4 um)
+     - 5.8 mV
+     - 13.7 mV
+     - 10.9 mV
+     - 21.3 mV
 
-The compensation halves the static spread at tt. Near Nyquist it still does
-not help: with Ccomp the sine's spread is 1.4 times the spread without at
-tt, the same ratio as with the 406 ns of the first timing (27 mV against
-19.4 mV on the landed design), and 2 times at ss_cold. SFDR at ss_cold is
-set by other terms (HD2 and HD3 within 0.1 dB with and without Ccomp), and
-at tt both figures are more than 50 dB above the specification's 64 dB. The
-shorter time to the sampling instant therefore did not remove the mechanism,
-so the residual of the charge balance with a moving input is not the only
-term. Two candidates are open. The gate node keeps a memory of the
-bottom-plate level before turn-on, about 11 mV per volt of step
-(``core_layout.rst``), and near Nyquist the bottom plate comes from the
-previous held output, far from the new input. The NMOS diode that bounds the
-kicked precharge gate also leaves Ccomp up to 53 mV short of the input at
-the top of the range at ss_hot (``boot_stress.rst``). Both reach the
-sampling instant through the Ccomp path alone.
+The static balance lies near 21.6 fF, but the sine's spread at the sampling
+instant is smallest near 17.5 fF. The input moves during the 156 ns from the
+end of the precharge to the sampling instant, and that motion reaches Vgs
+through the input-following capacitance with or without Ccomp, so a slightly
+smaller Ccomp trades static balance for the moving input. The MIM also
+grows at ss against the device capacitance it replicates (cap high), so
+17.5 fF over-compensates at ss and under-compensates at ff. At 17.5 fF the
+16-level spread is 25.9 mV at worst (ff_cold) and the sine's spread at the
+sampling instants 12.5 to 19.3 mV over the four corners.
+
+5. With and without Ccomp
+=========================
+
+``make compensation`` runs the switch benches and the sfdr bench on the drawn
+driver with the schematic core, once as designed and once without the two
+Ccomp. The results are recorded in ``doc/sweeps.rst``.
