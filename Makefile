@@ -115,7 +115,7 @@ sfdr-mismatch: all
 
 # The sfdr bench at both ends of the input common-mode range.
 sfdr-range: all
-	signoff sim signoff/toughsampler.toml sfdr --corner ss_hot,ss_cold --at incm=-0.1,0.1 -j 4 \
+	signoff sim signoff/toughsampler.toml sfdr --corner ss_cold,ss_hot,ff_cold --at incm=-0.1,0.1 -j 2 \
 		--out $(BUILD)/signoff/sfdr-range
 
 # The drawn driver on the schematic core with and without Ccomp: static and

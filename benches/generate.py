@@ -137,6 +137,8 @@ COMMON_VECTORS = [
     ("gp", "v(xdut.xsampler.gp)"), ("botp", "v(xdut.xsampler.botp)"),
     ("gn", "v(xdut.xsampler.gn)"), ("botn", "v(xdut.xsampler.botn)"),
     ("ccp", "v(xdut.xsampler.ccp)"),
+    ("topp", "v(xdut.xsampler.topp)"), ("topn", "v(xdut.xsampler.topn)"),
+    ("cmref", "v(xdut.xsampler.cmref)"), ("vcm", "v(xdut.xsampler.vcm)"),
 ]
 
 

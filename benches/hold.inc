@@ -4,7 +4,7 @@
 *
 * The netlist of ts_sampler, with the amplifier outputs opened for a loop probe
 * and with every node that only capacitors hold tied through a noiseless
-* 1 Gohm to the level that a transient of the same corner reaches in hold.
+* resistor to the level that a transient of the same corner reaches in hold.
 * The including deck sets the parameters below from such a transient.
 
 .include cells/ts_top.spice
@@ -45,7 +45,7 @@ xbootn   vdda 0 ph1 ph2 vinn gn ccn cbn ts_boot
 xcore    vinp vinn gp gn botp botn topp topn ccp ccn cbp cbn 0 ts_core
 xholdp   vdda 0 ph2 ph1 voutp ghp cchp cbhp ts_boot
 xholdn   vdda 0 ph2 ph1 voutn ghn cchn cbhn ts_boot
-xflip    vdda 0 botp botn voutp voutn topp topn ghp ghn cchp cchn cbhp cbhn vcm ph1e ph2 gp gn cmref test ts_flip
+xflip    vdda 0 botp botn voutp voutn topp topn ghp ghn vcm ph1e ph1 ph2 gp gn cmref test ts_flip
 xota     vdda 0 topn topp otap otan voutp voutn cmref ibota phr ts_ota
 xbias    vdda 0 vcm ibota ts_bias
 xtest    vdda 0 test voutp voutn topp topn atp atn ts_testsw
@@ -66,9 +66,13 @@ iiprn    0 voutn dc 0 ac 0
 
 * ---------------------------------------------------------------- hold-level ties, noiseless
 * The output-to-top-plate ties carry the transient's own offset between the
-* two, so the charge injected at the sampling instant is kept.
-rtiep    voutp tiep 1g noisy=0
-rtien    voutn tien 1g noisy=0
+* two, so the charge injected at the sampling instant is kept. They are
+* 100 Mohm, because in hold the top-plate junctions are reverse-biased
+* against the switch well at VSS, and at 85 C their leakage of about 20 pA
+* moves a top plate by 20 mV through 1 Gohm. The tie's corner lies at
+* 1.6 kHz with Cs, below the analyses.
+rtiep    voutp tiep 100meg noisy=0
+rtien    voutn tien 100meg noisy=0
 vtiep    tiep  topp {hold_dp}
 vtien    tien  topn {hold_dn}
 rtghp    ghp   tghp 1g noisy=0

@@ -25,8 +25,8 @@ vifast   bias_fast drain_fast 0
 xdfast   drain_fast bias_fast 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cdfast   bias_fast 0 1p
 
-* Switch load on VCM, estimate
-cvfast   vcm_fast 0 0.1p
+* Load on VCM in track: both top plates and the switch well
+cvfast   vcm_fast 0 2.6p
 
 * ----------------------------------------------------------------------------
 * Slow ramp, 100 us
@@ -44,8 +44,8 @@ vislow   bias_slow drain_slow 0
 xdslow   drain_slow bias_slow 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cdslow   bias_slow 0 1p
 
-* Switch load on VCM, estimate
-cvslow   vcm_slow 0 0.1p
+* Load on VCM in track: both top plates and the switch well
+cvslow   vcm_slow 0 2.6p
 
 * ----------------------------------------------------------------------------
 * Run and figures

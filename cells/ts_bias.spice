@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 
 * NMOS pair, 1:4
-xm1   nbias  nbias VSS    VSS sky130_fd_pr__nfet_01v8 w=8    l=4   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/4: weak inversion, so the core is PTAT
+xm1   nbias  nbias VSS    VSS sky130_fd_pr__nfet_01v8 w=8    l=4   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/4: moderate inversion, 0.5 uA per square
 xm2a  pbias  nbias rdrop  VSS sky130_fd_pr__nfet_01v8 w=8    l=4   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit of M1
 xm2b  pbias  nbias rdrop  VSS sky130_fd_pr__nfet_01v8 w=8    l=4   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit of M1
 xm2c  pbias  nbias rdrop  VSS sky130_fd_pr__nfet_01v8 w=8    l=4   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit of M1
@@ -46,11 +46,15 @@ xs3   pbias  kick  VSS    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5 nf=1 ad=0.29 
 * Common-mode divider
 * ----------------------------------------------------------------------------
 
-xr2   VDD    VCM   VSS        sky130_fd_pr__res_high_po_0p35 l=300                                         $ 2 x 300 um: 3.9 uA at ff_cold, res low
-xr3   VCM    VSS   VSS        sky130_fd_pr__res_high_po_0p35 l=300                                         $ matches R2
+* In track both top plates and the switch well of ts_flip hang on VCM, and
+* every common-mode step of the bottom plates lands here. The capacitor holds
+* the step of a rail case to about 0.15 V, and the divider restores it with a
+* time constant of about half a conversion.
+xr2   VDD    VCM   VSS        sky130_fd_pr__res_high_po_0p35 l=100                                         $ 2 x 100 um: 56 kohm seen from VCM at tt
+xr3   VCM    VSS   VSS        sky130_fd_pr__res_high_po_0p35 l=100                                         $ matches R2
 
 * Bottom plate on VSS, so its parasitic is shorted
-xc1   VCM    VSS              sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                         $ 2 pF: 0.3 us with the divider
+xc1   VCM    VSS              sky130_fd_pr__cap_mim_m3_1 w=71 l=71                                         $ 10 pF: five times both Cs
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -94,11 +94,11 @@ xshortout    OUTP        PHR         OUTN        VSS         sky130_fd_pr__nfet_
 * to the loads, so a probe between an output and its load also opens the
 * common-mode loop. A resistor pair averages them onto cm_mid, which stays at
 * the common mode for any swing, and one pair compares cm_mid with CMREF.
-* 0.5 Mohm each: 0.4 uA at full swing, a small load on the output stage
+* 0.5 Mohm each: 0.8 uA at full swing, a small load on the output stage
 xsenser_p    SENSEP      cm_mid      VSS         sky130_fd_pr__res_high_po_0p35 l=450
 xsenser_n    SENSEN      cm_mid      VSS         sky130_fd_pr__res_high_po_0p35 l=450
-* 150 fF each, large against the pair's gate, so the average needs no
-* resistor above 2 kHz
+* 150 fF each against about 60 fF of other load on cm_mid, so a fast
+* common-mode step still reaches the sense gate at 83 % (tt)
 xsensec_p    cm_mid      SENSEP      sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 xsensec_n    cm_mid      SENSEN      sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 

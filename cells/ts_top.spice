@@ -7,7 +7,8 @@
 * which ts_top joins to VOUTP and VOUTN. Loop-gain benches open that joint for
 * a probe. ts_top_events is ts_top with the same gate netlist of the phase
 * generator run as event-driven gates, for the long testbenches, because as
-* kit transistors it costs about 20 s of CPU per microsecond.
+* kit transistors it costs about 45 s of CPU per simulated microsecond at tt
+* with the analog blocks.
 
 .include cells/ts_boot.spice
 .include cells/ts_core.spice
@@ -26,9 +27,12 @@ xbootn VDDA VSS PH1 PH2 VINN gn ccn cbn ts_boot
 xcore  VINP VINN gp gn botp botn topp topn ccp ccn cbp cbn VSS ts_core
 
 * ---------------------------------------------------------------- hold switches
+* The hold drivers' CC pins carry no Ccomp. PHR holds their input, the
+* output, at the common mode before every turn-on, so a Ccomp there would
+* return the same charge each time and compensate nothing.
 xholdp VDDA VSS PH2 PH1 VOUTP ghp cchp cbhp ts_boot
 xholdn VDDA VSS PH2 PH1 VOUTN ghn cchn cbhn ts_boot
-xflip  VDDA VSS botp botn VOUTP VOUTN topp topn ghp ghn cchp cchn cbhp cbhn vcm PH1E PH2 gp gn cmref TEST ts_flip
+xflip  VDDA VSS botp botn VOUTP VOUTN topp topn ghp ghn vcm PH1E PH1 PH2 gp gn cmref TEST ts_flip
 
 * ---------------------------------------------------------------- amplifier and bias
 xota   VDDA VSS topn topp OTAP OTAN VOUTP VOUTN cmref ibota PHR ts_ota

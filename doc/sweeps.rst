@@ -57,25 +57,43 @@ HD2 stays below -122 dBc, so mismatch of this size does not set SFDR at tt.
 ======================================
 
 ``make sfdr-range`` runs the sfdr testbench with the input common mode
-0.1 V below and above VDDA/2 at ss_hot and ss_cold (``signoff sim
-signoff/toughsampler.toml sfdr --corner ss_hot,ss_cold --at
+0.1 V below and above VDDA/2 at ss_cold, ss_hot and ff_cold (``signoff sim
+signoff/toughsampler.toml sfdr --corner ss_cold,ss_hot,ff_cold --at
 incm=-0.1,0.1``). The results are given in the following table.
 
 ========= ======== ========= ========== ========== ====================
 Corner    incm (V) SFDR (dB) HD2 (dBc)  HD3 (dBc)  Sine Vgs spread (mV)
 ========= ======== ========= ========== ========== ====================
-ss_cold   -0.1     91.8      -99.1      -93.2      23.3
-ss_cold   +0.1     79.6      -83.5      -80.1      23.6
-ss_hot    -0.1     93.3      -126.3     -93.3      32.1
-ss_hot    +0.1     66.9      -99.5      -66.9      34.1
+ss_cold   -0.1     111.7     -133.3     -111.7     23.3
+ss_cold   +0.1     100.4     -121.6     -100.4     23.7
+ss_hot    -0.1     113.0     -142.5     -113.0     31.8
+ss_hot    +0.1     110.5     -139.6     -114.4     33.3
+ff_cold   -0.1     114.0     -142.2     -114.0     14.5
+ff_cold   +0.1     120.7     -150.0     -120.7     15.0
 ========= ======== ========= ========== ========== ====================
 
-Every case meets the 64 dB of the specification, but the high end of the
-range at ss_hot keeps only 2.9 dB of margin. There the high output reaches
-1.31 V from a 1.62 V supply and the output drivers run short of headroom,
-which shows as HD3. The function testbench sees the same corner as its
-largest held error at the ends of the range (2.7 mV against 3.125 mV, row
-``range_error``).
+Every case meets the 64 dB of the specification with more than 36 dB of
+margin. The lowest figure, at ss_cold with the common mode high, is set in
+track: the charge sampled at the fall of PH1E already carries HD3 of
+-101 dBc there.
+
+Before VCM was made stiff and the p-well of the top-plate switches was
+switched to VSS in hold, the same command at ss_cold and ss_hot gave the
+results in the following table. The ss_hot case at +0.1 V was repeated on
+those cells and gave 66.9 dB again, and ff_cold was not run then.
+
+========= ======== ========= ========== ==========
+Corner    incm (V) SFDR (dB) HD2 (dBc)  HD3 (dBc)
+========= ======== ========= ========== ==========
+ss_cold   -0.1     91.8      -99.1      -93.2
+ss_cold   +0.1     79.6      -83.5      -80.1
+ss_hot    -0.1     93.3      -126.3     -93.3
+ss_hot    +0.1     66.9      -99.5      -66.9
+========= ======== ========= ========== ==========
+
+The high end at ss_hot was set by the forward-biased junctions of those
+switches while a top plate dips below VCM at the start of hold
+(``doc/notes/top_plate_switch.rst``, section 4), not by the output drivers.
 
 4. Compensation on the transistors and the model
 ================================================
