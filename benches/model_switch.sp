@@ -30,7 +30,7 @@ vout     vout  0 {vdd/2}
 xbootp   vdda 0 ph1 ph2 vinp gp ccp cbp ts_boot
 xbootn   vdda 0 ph1 ph2 vinn gn ccn cbn ts_boot
 xcore    vinp vinn gp gn botp botn topp topn ccp ccn cbp cbn 0 ts_core
-xflip    vdda 0 botp botn vout vout topp topn 0 0 0 0 0 0 vcm ph1e ph2 gp gn cmref 0 ts_flip
+xflip    vdda 0 botp botn vout vout topp topn 0 0 vcm ph1e ph1 ph2 gp gn cmref 0 ts_flip
 xbias    vdda 0 vcm ibota ts_bias
 * amplifier on the top plates as in the sampler, its outputs on their own loads
 xota     vdda 0 topn topp otap otan otap otan cmref ibota phr ts_ota

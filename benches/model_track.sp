@@ -25,7 +25,7 @@ vgsn     gn    vinn {0.9*vdd}
 xbootp   vdda 0 ph1 0 vinp gp ccp cbp ts_boot
 xbootn   vdda 0 ph1 0 vinn gn ccn cbn ts_boot
 xcore    vinp vinn gp gn botp botn topp topn ccp ccn cbp cbn 0 ts_core
-xflip    vdda 0 botp botn vout vout topp topn 0 0 0 0 0 0 vcm ph1e 0 gp gn cmref 0 ts_flip
+xflip    vdda 0 botp botn vout vout topp topn 0 0 vcm ph1e ph1 0 gp gn cmref 0 ts_flip
 xbias    vdda 0 vcm ibota ts_bias
 vibota   ibota 0 {vdd/2}
 

@@ -11,12 +11,9 @@ xbootp   vdda 0 ph1 ph2 vinp gp ccp cbp ts_boot
 xbootn   vdda 0 ph1 ph2 vinn gn ccn cbn ts_boot
 xcore    vinp vinn gp gn botp botn topp topn ccp ccn cbp cbn 0 ts_core
 
-* ---------------------------------------------------------------- top-plate reset and amplifier input
-* reset to VCM and the differential short, sized as in ts_flip, the short with
-* equal junctions on both plates
-xrstp    topp ph1e vcm 0  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xrstn    topn ph1e vcm 0  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xshort   topp ph1e topn 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=4 ad=8.70 as=8.70 pd=68.95 ps=68.95
+* ---------------------------------------------------------------- top plates and amplifier input
+* ts_flip with its hold switches off and both outputs at VCM
+xflip    vdda 0 botp botn vcm vcm topp topn 0 0 vcm ph1e ph1 ph2 gp gn cmref 0 ts_flip
 * OTA input pair with its own p-well at the tail and the 8 uA tail current
 xinp     vdda topp tail tail sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=6.96 pd=55.16 ps=55.16
 xinn     vdda topn tail tail sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=6.96 pd=55.16 ps=55.16

@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 
 .include cells/ts_boot.spice
+.include cells/ts_flip.spice
 .include benches/switch_dut.inc
 
 * ---------------------------------------------------------------- input sources, 1 kohm each
