@@ -378,3 +378,116 @@ with the top plates saved. The cases are listed below.
      - Open. The model meets the 3 dB goal at tt through the sum of its
        terms, and its Vgs spread agrees within 2 mV.
      - ``model`` at tt against ``sfdr_typical``.
+
+1.7 Cases of the review of the complete design
+==============================================
+
+The complete design was read as a designer reads it at a review: the cells,
+the notes, the model, its fit and tests, and the datasheet, with two short
+block decks at ff_cold, one model run at tt and mutation runs of the
+model-fit tests. The cases and their repairs are listed below. Figures come
+from the runs named in ``doc/notes/compensation.rst``, ``boot_stress.rst``,
+``top_plate_switch.rst``, ``bias_vcm_divider.rst`` and ``model.rst``, and
+from the sign-off run given in the README (section 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 5 37 22
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - E1
+     - Ccomp was sized on a gate node with estimated loads and
+       over-compensated the schematic driver by about 1.5 times.
+     - M
+     - Ccomp was sized again on the drawn driver, whose gate node and
+       boot-capacitor top plate carry 12.7 fF of input-following
+       capacitance against 3 fF estimated. The static balance lies near
+       21.6 fF and the sine's smallest spread near 17.5 fF, which was
+       taken (2.8 um MIM, redrawn in the core).
+     - Row ``vgs_spread_boot`` (drawn drivers on the drawn core) at four
+       corners; the ``order`` bench of ``make compensation`` prints the
+       signed static slope ``slope_input_mv_per_v`` beside the spread.
+   * - E2
+     - The sine's Vgs spread was larger with Ccomp than without, and the
+       excess appeared only while the input fell.
+     - M
+     - A scrambled-order bench separated the terms: the bottom-plate memory
+       is 5 mV/V, but Ccomp was left up to 0.56 V short of a pin that rose
+       during KICK, because the kicked gate q of mpre stays put. A PMOS
+       mpp gated by G now carries the top of the range while the switch
+       is off, so the shortfall is at most 24 mV over the corners.
+     - ``make compensation`` (benches ``order``, ``sine``, ``sfdr`` with
+       and without Ccomp).
+   * - E3
+     - The discharge cascode of ts_boot stood 2.82 V at turn-off with a pin
+       at 1.98 V.
+     - S
+     - G now falls through mdt (gated by t) and mdc (gated at VDD), with
+       mdv finishing the discharge, and the kick and clock edges of the
+       driver are slowed. mdc no longer exceeds 2.2 V.
+     - Row ``stress_edge``.
+   * - E4
+     - The VCM divider (140 kohm, 2 pF) carried both top plates in track,
+       and the CMREF returns, NMOS devices with the bulk at VSS, turned off
+       as a rail case lifted VCM, so CMREF rode up to 2.13 V.
+     - S
+     - VCM comes from 2 x 100 um of res_high_po with 10 pF, and the CMREF
+       returns sit in their own p-well at VCM. The joining PMOS halves are
+       gated by PH1.
+     - Rows ``stress_steady``, ``function`` and ``power``.
+   * - E5
+     - The top-plate common mode moved by 84 mV over the sfdr record at
+       ss_cold, and at ss_hot with the input common mode 0.1 V high SFDR
+       was 66.9 dB.
+     - S
+     - The first cause was E4. The second was found by splitting the record
+       at the sampling instant: the sampled charge was clean, and one top
+       plate dipping below VCM at the start of hold forward-biased the
+       reset devices' junctions in their p-well at 85 C. That well is now
+       at VCM in track only and at VSS in hold and in test mode.
+     - ``sfdr`` at every corner and ``make sfdr-range`` at three corners
+       (``doc/sweeps.rst``).
+   * - E6
+     - The four-finger short could not be drawn with equal junctions.
+     - M
+     - Two devices of two fingers each, with drain and source swapped.
+     - ``sfdr`` prints ``hd2_dbc``.
+   * - E7
+     - The model was more than 30 dB optimistic at the slow corners and
+       had no top-plate common mode.
+     - M
+     - Each half has a top-plate state stepped through PH1E with the reset
+       and short conductances, VCM comes from the divider, the start of
+       track keeps its charge, and the amplifier's needed input depends on
+       the input common mode. The model's SFDR on the transistor record is
+       printed at every corner beside the transistors'.
+     - Rows ``model_sfdr_CORNER`` and goals ``model_agreement_CORNER_db``.
+   * - E8
+     - The model-fit tests passed with the crossing check removed, a half's
+       sign flipped, the noise doubled and the swing halved.
+     - M
+     - Each fit has a known answer with unequal halves, a truncated record
+       that must fail, the full grid and residual bounds. Each of 26
+       mutations, the four above among them, fails a test.
+     - ``tests/test_model_fit.py``.
+   * - E9
+     - The datasheet's table put crossed-corner figures under the wrong row,
+       marked run figures as not run, rounded a lower bound up and named no
+       run for the mismatch and crossed sweeps.
+     - M
+     - The generator lists for each parameter only the runs that measure
+       it, rounds minima down and maxima up, and needs the name of the run
+       behind every source.
+     - ``tests/test_datasheet_table.py``.
+   * - E10
+     - Comments claimed what runs did not show, and the switch bench kept
+       its own copies of the reset devices with the wrong bulk.
+     - M
+     - Each comment was checked against a run or corrected, the hold
+       drivers' Ccomp was removed, and the switch benches take the
+       top-plate devices from ts_flip.
+     - Review of the cells.
