@@ -17,8 +17,9 @@ and ATN.
 
 The sampler is built from the leaf cells below, each one hand-written SPICE
 subcircuit in `cells/`, and the phase generator in `rtl/`. The input core
-ts_core is drawn in Magic (`layout/ts_core.tcl`) and every testbench
-simulates it extracted.
+ts_core and the bootstrap driver ts_boot are drawn in Magic
+(`layout/ts_core.tcl`, `layout/ts_boot.tcl`), and every testbench simulates
+them extracted.
 
 ```
  VINP -1k-+-[ts_core: switch, Ccomp]-BOTP-+-Cs-TOPP--+-[ts_ota]-+- VOUTP (1 pF)
@@ -33,11 +34,11 @@ The cells are described in the following table.
 
 | Cell | Contents |
 |---|---|
-| ts_boot | bootstrap driver, 250 fF boot capacitor, cascoded discharge, kicked precharge switch for Ccomp with its gate parked at the input outside the kick and bounded by diodes |
-| ts_core | input switches (6 um), Ccomp (13.9 fF), sampling capacitors (4 x 250 fF each side, common centroid with four dummies); drawn |
-| ts_flip | bootstrapped hold switches, top-plate reset to VCM in a p-well at VCM, sampled input common mode (CMFB reference), returned to VCM in track |
+| ts_boot | bootstrap driver, 250 fF boot capacitor, discharge through two cascodes, precharge of Ccomp by a kicked NMOS (gate parked at the input outside the kick, bounded by diodes) and a PMOS on the gate node; drawn |
+| ts_core | input switches (6 um), Ccomp (17.5 fF), sampling capacitors (4 x 250 fF each side, common centroid with four dummies); drawn |
+| ts_flip | bootstrapped hold switches, top-plate reset to VCM with the short in two mirrored halves, in a p-well at VCM in track and at VSS in hold, sampled input common mode (CMFB reference) returned to VCM in track by switches in their own well at VCM |
 | ts_ota | two-stage Miller OTA, resistive output averaging and one error pair on the tail for the common mode, output and first-stage shorts on PHR |
-| ts_bias | beta-multiplier bias with start-up, VCM divider |
+| ts_bias | beta-multiplier bias with start-up, VCM divider (56 kohm seen from VCM, 10 pF) |
 | ts_testsw | test-mode follower gates, tester gates and 20 kohm R_iso |
 | ts_phase | phase generator, SystemVerilog on sky130_fd_sc_hd, synthesised by Yosys (`rtl/ts_phase.sv`) |
 
@@ -75,55 +76,61 @@ the sampling instant. TEST or RST_N clears every phase asynchronously.
 The table below gives the worst figure of each row over the corners tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold
 (1.98 V, -40 C), with mismatch where the row asks for it. It was printed by
-the sign-off run `make signoff` of commit 2aa9faa (`signoff run
-signoff/toughsampler.toml`, verdict SIGNOFF OPEN). Every transistor testbench
-simulates ts_core as extracted from its layout (capacitance only) and the
-other cells from their schematics with estimated wire loads. signoff labels
-such a row "on the schematic", because the other cells are not drawn. The
+the sign-off run `make signoff` of commit 6cf16df (`signoff run
+signoff/toughsampler.toml`). Every transistor testbench simulates ts_core and
+the four ts_boot drivers as extracted from their layouts (capacitance only)
+and the other cells from their schematics with estimated wire loads. signoff
+labels such a row "on the schematic", because those cells are not drawn. The
 model rows come from the real-number model with parameters fitted from the
 same corner's block simulations, and the flow rows from the phase generator
 routed by the OpenROAD flow scripts. The rows after the flow rows are the
 project's own. Every row that is missed stands in `signoff/pending` with its
-reason. The model's SFDR at tt is 2.2 dB above the transistors'
-(model_agreement_db, at most 3 dB), and both planted faults of the
-configuration were caught.
+reason. The two stress rows are missed, and the model is 4.1 to 27.8 dB below
+the transistors, so the four goals on its agreement (model_agreement_db at
+tt, at most 3 dB, and one for each other corner) are missed and pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| SFDR, -1 dBFS sine near Nyquist, extracted core | at least 64 dB | 82.679 dB | ss_hot | met on the schematic |
-| SFDR stretch at typical | at least 70 dB | 113 dB | tt | met on the schematic (stretch) |
-| hold settling error after a full-scale step, differential | at most 0.78 mV | 0.0055027 mV | ff_cold | met on the schematic |
-| sampling-switch Vgs spread over the input range | at most 40 mV | 21.032 mV | ss_cold | met on the schematic |
-| integrated noise, differential rms, estimate from .noise plus kT/C | at most 250 uV | 203.71 uV | ss_hot | met on the schematic |
-| offset sigma, input-referred, untrimmed | at most 2.5 mV | 1.6242 mV | tt, sigma of 30 samples | met on the schematic |
-| test-mode offset into 10 pF minus clocked-mode offset, every sample | at most 1 mV | 0.76206 mV | tt sample 15 | met on the schematic |
-| phase margin in test mode with the 10 pF tester load, every sample | at least 45 deg | 66.421 deg | tt sample 12 | met on the schematic |
-| supply power clocked at 1 MS/s | at most 250 uW | 125.64 uW | tt | met on the schematic |
-| held output minus sampled input, worst of 16 levels, typical | at most 3.125 mV | 0.28704 mV | tt | met on the schematic |
-| held output minus sampled input, worst of 16 levels | at most 3.125 mV | 1.2531 mV | ss_cold | met on the schematic |
-| differential loop phase margin in hold | at least 45 deg | 63.932 deg | ss_cold | met on the schematic |
-| common-mode loop phase margin in hold | at least 45 deg | 68.262 deg | ff_cold | met on the schematic |
-| bias start-up time after the supply ramp | at most 10 us | 8.38 us | ss_hot | met on the schematic |
-| model SFDR on the transistor bench's record, typical | at least 64 dB | 115.19 dB | tt | met on the schematic (stretch) |
-| model SFDR over a long record, parameters from this corner's blocks | at least 64 dB | 91.434 dB | ss_hot | met on the schematic |
+| SFDR, -1 dBFS sine near Nyquist, extracted core | at least 64 dB | 91.999 dB | ff_cold | met on the schematic |
+| SFDR stretch at typical | at least 70 dB | 97.863 dB | tt | met on the schematic (stretch) |
+| hold settling error after a full-scale step, differential | at most 0.78 mV | 0.0065398 mV | ff_cold | met on the schematic |
+| sampling-switch Vgs spread over the input range | at most 40 mV | 22.327 mV | ff_cold | met on the schematic |
+| integrated noise, differential rms, estimate from .noise plus kT/C | at most 250 uV | 203.11 uV | ss_hot | met on the schematic |
+| offset sigma, input-referred, untrimmed | at most 2.5 mV | 1.5236 mV | tt, sigma of 30 samples | met on the schematic |
+| test-mode offset into 10 pF minus clocked-mode offset, every sample | at most 1.0 mV | 0.61026 mV | tt sample 4 | met on the schematic |
+| phase margin in test mode with the 10 pF tester load, every sample | at least 45 deg | 66.559 deg | tt sample 19 | met on the schematic |
+| supply power clocked at 1 MS/s | at most 250 uW | 142.29 uW | tt | met on the schematic |
+| held output minus sampled input, worst of 16 levels, typical | at most 3.125 mV | 0.36809 mV | tt | met on the schematic |
+| held output minus sampled input, worst of 16 levels | at most 3.125 mV | 0.41961 mV | ff_cold | met on the schematic |
+| differential loop phase margin in hold | at least 45 deg | 63.785 deg | ss_cold | met on the schematic |
+| common-mode loop phase margin in hold | at least 45 deg | 68.761 deg | ff_cold | met on the schematic |
+| bias start-up time after the supply ramp | at most 10 us | 8.79 us | ss_hot | met on the schematic |
+| model SFDR on the transistor bench's record, typical | at least 64 dB | 80.021 dB | tt | met on the schematic (stretch) |
+| model SFDR over a long record, parameters from this corner's blocks | at least 64 dB | 76.437 dB | ss_cold | met on the schematic |
 | phase generator bench failures | at most 0 | 0 | tt | met |
 | unknown outputs after reset | at most 0 | 0 | tt | met |
 | routing and DRC violations of the phase generator | at most 0 | 0 | tt | met |
 | worst slack at the slow corner, 5% derate | at least 0 ns | 0.5734 ns | tt | met |
 | worst slack at the fast corner, 5% derate | at least 0 ns | 0.1035 ns | tt | met |
 | held output of the right sign with either pin at either rail | at most 0 | 0 | tt | met on the schematic |
-| error of the first in-range sample after a rail case | at most 3.125 mV | 0.11085 mV | ff_cold | met on the schematic |
-| largest \|Vgs\|, \|Vgd\| or \|Vds\| held for 5 ns or more, each pin at either rail | at most 1.98 V | 2.1321 V | ff_cold | missed on the schematic |
-| largest \|Vgs\|, \|Vgd\| or \|Vds\| during edges under 5 ns | at most 2.2 V | 2.8157 V | ff_cold | missed on the schematic |
-| test-mode offset minus clocked-mode offset, nominal devices | at most 1 mV | 8.8518e-06 mV | ss_cold | met on the schematic |
-| phase margin in test mode with the 10 pF tester load, nominal devices | at least 45 deg | 59.712 deg | ss_cold | met on the schematic |
-| held output minus sampled input, three levels at each end of the input common-mode range | at most 3.125 mV | 2.7132 mV | ss_hot | met on the schematic |
-| hold settling error after a full-scale step at each end of the input common-mode range | at most 0.78 mV | 0.02322 mV | ff_cold | met on the schematic |
-| non-overlap of PH1 and PH2 from the phase generator as kit transistors | at least 20 ns | 31.003 ns | ss_cold | met on the schematic |
-| held output minus sampled input with the phase generator as kit transistors | at most 3.125 mV | 0.73916 mV | ss_cold | met on the schematic |
-| output common mode in test mode entered with both pins at 0 V, off VDD/2 | at most 50 mV | 4.0742 mV | ss_hot | met on the schematic |
-| hold operating point of the loop-gain bench against its transient | at most 10 mV | 4.0374 mV | ss_hot | met on the schematic |
-| hold operating point of the noise bench against its transient | at most 10 mV | 4.0374 mV | ss_hot | met on the schematic |
+| error of the first in-range sample after a rail case | at most 3.125 mV | 0.21215 mV | ff_cold | met on the schematic |
+| largest \|Vgs\|, \|Vgd\| or \|Vds\| held for 5 ns or more, each pin at either rail | at most 1.98 V | 2.007 V | ff_cold | missed on the schematic |
+| largest \|Vgs\|, \|Vgd\| or \|Vds\| during edges under 5 ns | at most 2.2 V | 2.2322 V | ff_cold | missed on the schematic |
+| test-mode offset minus clocked-mode offset, nominal devices | at most 1.0 mV | 3.1847e-09 mV | ss_cold | met on the schematic |
+| phase margin in test mode with the 10 pF tester load, nominal devices | at least 45 deg | 59.749 deg | ss_cold | met on the schematic |
+| held output minus sampled input, three levels at each end of the input common-mode range | at most 3.125 mV | 0.42905 mV | ff_cold | met on the schematic |
+| hold settling error after a full-scale step at each end of the input common-mode range | at most 0.78 mV | 0.027545 mV | ff_cold | met on the schematic |
+| non-overlap of PH1 and PH2 from the phase generator as kit transistors | at least 20 ns | 31.034 ns | ss_cold | met on the schematic |
+| held output minus sampled input with the phase generator as kit transistors | at most 3.125 mV | 0.24497 mV | ff_cold | met on the schematic |
+| output common mode in test mode entered with both pins at 0 V, off VDD/2 | at most 50 mV | 3.6342 mV | ss_hot | met on the schematic |
+| hold operating point of the loop-gain bench against its transient | at most 10 mV | 2.9885 mV | ss_hot | met on the schematic |
+| hold operating point of the noise bench against its transient | at most 10 mV | 2.9885 mV | ss_hot | met on the schematic |
+| SFDR, -1 dBFS sine near Nyquist, ss cold | at least 64 dB | 104.22 dB | ss_cold | met on the schematic |
+| model SFDR on the transistor bench's record, ss cold | at least 64 dB | 76.383 dB | ss_cold | met on the schematic |
+| SFDR, -1 dBFS sine near Nyquist, ss hot | at least 64 dB | 106.93 dB | ss_hot | met on the schematic |
+| model SFDR on the transistor bench's record, ss hot | at least 64 dB | 85.072 dB | ss_hot | met on the schematic |
+| SFDR, -1 dBFS sine near Nyquist, ff cold | at least 64 dB | 91.999 dB | ff_cold | met on the schematic |
+| model SFDR on the transistor bench's record, ff cold | at least 64 dB | 87.902 dB | ff_cold | met on the schematic |
 
 The datasheet (`doc/datasheet.rst`) gives every row with its spread over the
 corners, the mismatch runs, the crossed corners and the model.
