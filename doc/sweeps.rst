@@ -8,8 +8,11 @@ Sweeps outside sign-off
 
 The sweeps below are make targets that CI does not run. Their
 configurations are in ``sweeps/``, so the locked corners of sign-off stay as
-they are. Every figure comes from the schematic cells with ts_core extracted
-from its layout, on the revision that this file was committed with.
+they are. Each section names the revision that its figures come from.
+Sections 1 and 2 were run on the cells of commit 2aa9faa, before ts_boot was
+drawn and before the changes to ts_flip, ts_bias and Ccomp, and have not been
+run again on the present cells. ``make crossed`` now also runs the sfdr
+testbench at ff_hot_low, which has not been run yet.
 
 1. Crossed corners
 ==================
@@ -35,6 +38,8 @@ and the test-mode phase margin at ss_rc_low_cold (55.5 degrees against 45).
 
 2. SFDR over mismatch
 =====================
+
+The figures of this section come from the cells of commit 2aa9faa.
 
 ``make sfdr-mismatch`` runs the sfdr testbench at tt over five fixed
 mismatch seeds of the kit's statistical models (``signoff sim

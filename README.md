@@ -135,13 +135,20 @@ tt, at most 3 dB, and one for each other corner) are missed and pending.
 The datasheet (`doc/datasheet.rst`) gives every row with its spread over the
 corners, the mismatch runs, the crossed corners and the model.
 
-The drawn core is judged alone by `signoff run signoff/ts_core.toml` (kind
-analog): DRC in KLayout and Magic with no error, LVS matched, and the Vgs
-spread of the 16 static levels on the `switch` testbench (both ts_boot
-drivers as schematics, the extracted core), 18.9 mV at ss_hot at worst against
-40 mV. The core measures 106.0 x 42.8 um.
+The drawn blocks are judged alone by their own configurations of kind
+analog: DRC in KLayout and Magic with no error, LVS matched, and the Vgs
+spread of the 16 static levels on the `switch` testbench. `signoff run
+signoff/ts_boot.toml` holds both drivers and the core extracted and gives
+26.1 mV at ff_cold at worst (tt 15.8, ss_cold 6.8, ss_hot 7.6 mV) against
+40 mV. `signoff run signoff/ts_core.toml` holds the extracted core with the
+drivers as schematics, whose gate node lacks the drawn driver's wiring, so
+there Ccomp over-compensates and the spread is 32.2 mV at ss_cold at worst.
+Both give SIGNOFF PASS (runs of commit 1da7a0c). The core measures 106.0 x
+42.8 um and the driver 55.5 x 30.0 um.
 
 ![Drawn ts_core](doc/ts_core_layout.png)
+
+![Drawn ts_boot](doc/ts_boot_layout.png)
 
 The spectrum at tt is shown below, on the left from the sfdr testbench (64
 held samples, -1 dBFS at 484.375 kHz, the extracted core) and on the right
@@ -151,16 +158,17 @@ from the model's long record with noise, both from the same run.
 
 The second and third harmonics and the switch Vgs spread at the sampling
 instants of the sine, which the sfdr testbench prints beside SFDR, are given
-in the following table (same run, extracted core). The third harmonic at the
-slow corners comes from the top plates' common mode, which does not settle
-in track there (D1 in `doc/design_review.rst`).
+in the following table (same run, extracted core and drivers). The top
+plates' common mode now settles in track at every corner, and the third
+harmonic at tt and ff_cold comes from the switch's resistance, which the
+larger drawn gate node raised by lowering Vgs by about 0.1 V.
 
 | Corner | SFDR | HD2 | HD3 | Vgs spread, sine | Vgs spread, 16 levels |
 |---|---|---|---|---|---|
-| tt | 113.0 dB | -133.8 dBc | -113.0 dBc | 23.5 mV | 13.4 mV |
-| ss_cold | 86.9 dB | -92.8 dBc | -87.5 dBc | 23.5 mV | 21.0 mV |
-| ss_hot | 82.7 dB | -131.2 dBc | -82.7 dBc | 33.1 mV | 19.2 mV |
-| ff_cold | 118.5 dB | -136.4 dBc | -118.5 dBc | 14.8 mV | 5.9 mV |
+| tt | 97.9 dB | -144.0 dBc | -97.9 dBc | 14.9 mV | 11.5 mV |
+| ss_cold | 104.2 dB | -128.8 dBc | -104.2 dBc | 13.1 mV | 2.5 mV |
+| ss_hot | 106.9 dB | -144.3 dBc | -106.9 dBc | 17.5 mV | 2.9 mV |
+| ff_cold | 92.0 dB | -137.8 dBc | -92.0 dBc | 21.7 mV | 22.3 mV |
 
 The compensation was checked by `make compensation` on the same cells, which
 runs the `switch` and `sfdr` testbenches on the schematic core with and
@@ -186,20 +194,24 @@ specification either way. The case is open (`doc/notes/compensation.rst`,
 section 4).
 
 The real-number model (`model/ts_sampler.sv`, `doc/notes/model.rst`) takes
-its parameters at every run from three block decks of the same corner, and
-its Vgs spread of the sine agrees with the transistors within 2 mV. Its SFDR
-on the transistor record is given in the following table with its long
-records (4096 samples with noise, at 484.1 kHz and 97.9 kHz), from the same
-run. It agrees with the transistors at tt and ff_cold and is optimistic by
-more than 30 dB at the slow corners, where it does not carry the top-plate
-common mode.
+its parameters at every run from three block decks of the same corner. Each
+half carries a top-plate state stepped through PH1E with the reset and short
+conductances, VCM comes from the divider, and the sampling instant is fitted
+on a moving pin. Its SFDR on the transistor record is given in the following
+table with its long records (4096 samples with noise, the worse of 484.1 kHz
+and 97.9 kHz), from the same run. The model's Vgs spread of the sine agrees
+with the transistors within 3.6 mV at every corner, but its SFDR is 4.1 to
+27.8 dB pessimistic. Its second harmonic comes from a sampling instant that
+the fit finds unequal on the two halves (by 0.25 ns per volt at tt), which
+the transistors, at -129 to -144 dBc, do not show. The agreement goals are
+therefore missed and pending.
 
-| Corner | SFDR, transistors | SFDR, model | HD3, model | Long records, model |
+| Corner | SFDR, transistors | SFDR, model | HD2 / HD3, model | Long records, model |
 |---|---|---|---|---|
-| tt | 113.0 dB | 115.2 dB | -115.2 dBc | 91.6 dB |
-| ss_cold | 86.9 dB | 118.0 dB | -118.0 dBc | 93.3 dB |
-| ss_hot | 82.7 dB | 116.1 dB | -116.1 dBc | 91.4 dB |
-| ff_cold | 118.5 dB | 118.5 dB | -118.5 dBc | 92.0 dB |
+| tt | 97.9 dB | 80.0 dB | -80.0 / -85.0 dBc | 80.1 dB |
+| ss_cold | 104.2 dB | 76.4 dB | -76.4 / -89.0 dBc | 76.4 dB |
+| ss_hot | 106.9 dB | 85.1 dB | -85.1 / -89.7 dBc | 84.9 dB |
+| ff_cold | 92.0 dB | 87.9 dB | -89.7 / -87.9 dBc | 87.5 dB |
 
 The phase generator was placed and routed by `flow/run_flow.py` through the
 stock OpenROAD flow scripts on sky130hd (60 x 60 um die, slow and fast
