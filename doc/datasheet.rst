@@ -157,6 +157,12 @@ analysis. The model's SFDR is given for its long records with noise at
 every corner and for the 64-sample record without noise at tt, which is
 compared with the transistors.
 
+Note that the table and the curves of section 7 still come from the runs of
+commit 2aa9faa. The cells have changed since (the drawn ts_boot, Ccomp,
+ts_flip and ts_bias), and the mismatch and crossed-corner sweeps that the
+table needs have not been run on them yet. The figures of the present cells
+are those of section 2 of the README and of section 10 below.
+
 .. include:: datasheet_characteristics.rst
 
 5. Timing
@@ -258,27 +264,36 @@ and matches its schematic in LVS.
 
 .. image:: ts_core_layout.png
 
+The bootstrap driver ts_boot is drawn by ``layout/ts_boot.tcl``. Its 30
+transistors stand in one row with wiring channels above and below, the PMOS
+devices in wells at VDD, at the boot capacitor's top plate t and at the
+diodes' own nodes, and the boot, kick and ramp capacitors above the row. It
+passes both DRC decks and LVS, and every testbench of the sampler simulates
+its four instances extracted.
+
+.. image:: ts_boot_layout.png
+
 The phase generator is placed and routed by ``flow/run_flow.py`` through the
 stock OpenROAD flow scripts on sky130hd in a 60 um x 60 um die, with slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners and a 5 % derate at
 16 MHz. The routed block has no violation, and its worst slack is 0.57 ns at
 the slow corner and 0.10 ns at the fast corner, both hold checks of the reset
-synchroniser (sign-off run of commit 2aa9faa). The other analog cells are not
-drawn.
+synchroniser (sign-off run of commit 2aa9faa). ts_flip, ts_ota, ts_bias and
+ts_testsw are not drawn yet.
 
 9. Model
 ========
 
 The real-number model (``model/ts_sampler.sv``) carries the switch's gate
 charge balance with the precharge level and the bottom plate's level before
-turn-on, the tracking network, the top-plate charge at the sampling instant,
-the flip-around hold and the noise, with parameters fitted from this
-corner's block simulations at every run. At tt its SFDR on the transistor
-testbench's record is 115.2 dB against 113.0 dB for the transistors, within
-the 3 dB of the specification. At the slow corners the model is optimistic
-by more than 30 dB, because the transistors' top-plate common mode does not
-settle in track there (section 10). Its derivation and its comparison with
-the transistors are in ``doc/notes/model.rst``.
+turn-on, the tracking network, a top-plate state per half with the reset and
+short conductances and VCM from the divider, the sampling instant on a moving
+pin, the flip-around hold and the noise, with parameters fitted from this
+corner's block simulations at every run. On the cells of commit 6cf16df its
+SFDR on the transistor testbench's record is 80.0 dB at tt against 97.9 dB
+for the transistors, and 4.1 to 27.8 dB below them at the other corners
+(section 10). Its derivation and its comparison with the transistors are in
+``doc/notes/model.rst``.
 
 10. Open items
 ==============
@@ -286,17 +301,18 @@ the transistors are in ``doc/notes/model.rst``.
 The following items are open. Each stands in ``signoff/pending`` or is
 recorded in the design notes.
 
-* The stress rows are missed at ff_cold: 2.13 V held and 2.82 V on edges
-  against 1.98 V and 2.2 V, after three recorded attempts on ts_boot
+* The stress rows are missed at ff_cold: 2.007 V held and 2.232 V on edges
+  against 1.98 V and 2.2 V (sign-off run of commit 6cf16df). The held figure
+  comes from the park node of the hold drivers and a few drivers' nodes that
+  sit 3 to 27 mV past a rail, the edge figure from the input switches and
+  the input-common-mode copy switches at turn-on
   (``doc/notes/boot_stress.rst``).
-* At ss_cold and ss_hot the top plates' common mode does not settle in the
-  125 ns of track. It varies by 84 mV over the sfdr record at ss_cold, and
-  through the top-plate short's resistance it puts a third harmonic of
-  -89 dBc into the sampled voltage. SFDR there is 86.9 dB and 82.7 dB, met
-  with 18.7 dB of margin at worst. The model does not carry this mechanism.
-* The compensation does not reduce the Vgs spread of a near-Nyquist sine
-  (21.4 mV with Ccomp against 15.4 mV without, schematic core at tt), and
-  removing Ccomp raises the transistors' SFDR at tt from 116.0 to 121.3 dB
-  (``doc/notes/compensation.rst``, section 4).
-* Only ts_core is drawn. The other analog cells are simulated as schematics
-  with estimated wire loads.
+* The model is 4.1 to 27.8 dB pessimistic against the transistors, because
+  its fitted sampling instant differs between the two halves and gives a
+  second harmonic of -76 to -90 dBc that the transistors do not show.
+* The top-plate common mode now settles in track at every corner, and SFDR
+  is 92.0 dB at worst (ff_cold). The compensation reduces the Vgs spread of a
+  near-Nyquist sine from 44.6 mV to 13.1 mV at tt on the drawn driver
+  (drivers and core alone, ``doc/notes/compensation.rst``).
+* ts_flip, ts_ota, ts_bias and ts_testsw are simulated as schematics with
+  estimated wire loads.

@@ -12,12 +12,12 @@ Layout of the bootstrap driver
 ts_boot is drawn by ``layout/ts_boot.tcl``, a batch Magic script that places
 the PDK's own device generators (nfet_01v8 and pfet_01v8 with one finger and
 the gate contact on top, cap_mim_m3_1) and joins them with painted wires. The
-script writes ``build/layout/ts_boot.gds``. The cell is 55.5 um by 29.4 um
-(1629 um2).
+script writes ``build/layout/ts_boot.gds``. The cell is 56.8 um by 29.4 um
+(1668 um2).
 
 .. image:: ../ts_boot_layout.png
 
-All 29 transistors stand in one row. Drains, sources and taps drop on m1 to
+All 30 transistors stand in one row. Drains, sources and taps drop on m1 to
 m2 tracks in a channel below the row, and gates rise on m1 to m2 tracks in a
 channel above it. A net that has both gets an m3 link between its two tracks.
 Nets whose spans do not overlap share a track. The three MIM capacitors sit
@@ -27,10 +27,12 @@ beside the park devices.
 
 From left to right the row holds the well at VDD (the PMOS of the clock and
 kick inverters and the pull-ups of x and kb), the NMOS of the inverters, the
-bottom plate and the discharge stack, the well at t, the park and precharge NMOS,
-and the two clamp diodes. The devices that touch G and t (mb, mpn1, mpk2,
-mdc, mdv, mdt, the well at t, mpk1) stand together, so that G and t stay
-short.
+bottom plate and the discharge stack, the well at t (with the PMOS precharge
+switch mpp at its right end), a substrate tap, the park and precharge NMOS,
+and the two clamp diodes. The tap stands left of the park devices, because
+every NMOS diffusion must lie within 15 um of a substrate tap (LU.2). The
+devices that touch G and t (mb, mpn1, mpk2, mdc, mdv, mdt, the well at t,
+mpk1) stand together, so that G and t stay short.
 
 The four drivers are instances of this one cell, so the two drivers of each
 pair carry the same extracted netlist and the Vgs spread is common to both

@@ -346,6 +346,55 @@ The fitted blocks of the same runs are given in the following table.
      - 2.2 uV
      - 0.9 uV
 
+On the cells of commit 6cf16df (the drawn ts_boot, Ccomp at 17.5 fF, the
+switched p-well and stiff VCM of ts_flip and ts_bias) the sign-off run of
+that commit gives the figures below, transistors from its sfdr testbench and
+the model from its ``model`` testbench at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SFDR, transistors
+     - SFDR, model
+     - HD2, model
+     - HD3, model
+     - Aperture spread
+   * - tt
+     - 97.9 dB
+     - 80.0 dB
+     - -80.0 dBc
+     - -85.0 dBc
+     - 808 ps
+   * - ss_cold
+     - 104.2 dB
+     - 76.4 dB
+     - -76.4 dBc
+     - -89.0 dBc
+     - 1033 ps
+   * - ss_hot
+     - 106.9 dB
+     - 85.1 dB
+     - -85.1 dBc
+     - -89.7 dBc
+     - 914 ps
+   * - ff_cold
+     - 92.0 dB
+     - 87.9 dB
+     - -89.7 dBc
+     - -87.9 dBc
+     - 283 ps
+
+The transistors' HD2 is -129 to -144 dBc, so the model's second harmonic is
+its own. At tt the fitted sampling instant is -2.39 + 1.21 v + 4.95 v^2 ns
+on the P half and -1.74 + 0.96 v - 5.68 v^2 ns on the N half (v the level
+from VDD/2 in volts). On a differential sine the linear terms leave 0.25 ns
+per volt, which alone gives about -83 dBc of HD2, and the quadratic terms of
+opposite sign show that three ramp levels per half do not pin the level
+dependence down. The halves are drawn alike, so the difference comes from
+the fit or from the deck's ramps, not from the circuit. This is open, and
+the goals on the model's agreement stand in ``signoff/pending``.
+
 5. Failures met
 ===============
 

@@ -144,7 +144,7 @@ signoff/ts_boot.toml` holds both drivers and the core extracted and gives
 drivers as schematics, whose gate node lacks the drawn driver's wiring, so
 there Ccomp over-compensates and the spread is 32.2 mV at ss_cold at worst.
 Both give SIGNOFF PASS (runs of commit 1da7a0c). The core measures 106.0 x
-42.8 um and the driver 55.5 x 30.0 um.
+42.8 um and the driver 56.8 x 29.4 um.
 
 ![Drawn ts_core](doc/ts_core_layout.png)
 
