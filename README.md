@@ -235,13 +235,13 @@ job and the tests.
 
 | Command | What it does |
 |---|---|
-| `make sfdr-typical` | builds the Python environment, the phase generator and the core's GDS, runs the sfdr testbench at tt and writes its spectrum to `doc/sfdr_tt.png` |
+| `make sfdr-typical` | builds the Python environment, the phase generator and the GDS of the drawn cells, runs the sfdr testbench at tt and writes its spectrum to `doc/sfdr_tt.png` |
 | `make test` | unit tests of the measurement code, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
-| `make layout-png` | draws the core's layout picture into `doc/ts_core_layout.png` |
-| `make crossed` | each block's shortest testbench at six crossed corners, table in `doc/crossed_corners.rst` |
+| `make layout-png` | draws the layout pictures of the core and the driver into `doc/ts_core_layout.png` and `doc/ts_boot_layout.png` |
+| `make crossed` | each block's shortest testbench at six crossed corners and the sfdr testbench at ff, 1.62 V, 85 C, table in `doc/crossed_corners.rst` |
 | `make sfdr-mismatch` | the sfdr testbench over five fixed mismatch seeds at tt |
-| `make sfdr-range` | the sfdr testbench at both ends of the input common-mode range at ss_hot and ss_cold |
-| `make compensation` | the core with and without Ccomp: static and sine Vgs spread, SFDR, HD2 and HD3, on the transistors and on the model |
+| `make sfdr-range` | the sfdr testbench at both ends of the input common-mode range at ss_cold, ss_hot and ff_cold |
+| `make compensation` | the drawn driver on the core with and without Ccomp: static, scrambled-order and sine Vgs spread with the separated slopes, SFDR, HD2 and HD3, on the transistors and on the model |
 | `make datasheet` | the datasheet's characteristics table (`doc/datasheet_characteristics.rst`) and curves from the runs of the targets above |
 
 The tools used are ngspice, Yosys (with read_slang), Icarus Verilog,
@@ -286,7 +286,7 @@ The folders are used as follows.
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells and ts_top |
-| `layout/` | Magic script of the drawn ts_core and its picture script |
+| `layout/` | Magic scripts of the drawn ts_core and ts_boot and the layout picture script |
 | `rtl/`, `scripts/` | phase generator, its synthesis to SPICE and its event-driven copy, the crossed-corner table, the datasheet's table and curves |
 | `model/` | real-number SystemVerilog model of the sampler and its Verilator testbench |
 | `flow/` | OpenROAD flow script, configuration and constraints of the phase generator |
