@@ -92,22 +92,29 @@ circuit 2.130 V.
 3. What remains
 ===============
 
-Every device meets 2.2 V on edges with the driver extracted. The steady
-figure of the whole circuit, 2.130 V, comes from ts_flip's CMREF (design
-review, case E4). The held figures above 1.98 V on ts_boot's own devices,
-from attempt 10, are listed in the following table. A first arrangement of
-the layout also lifted y 10 mV above VDD during KICK through 0.5 fF of
-wiring from q (1.990 V on mpk2 and mpk3), which the present one removes.
+Every device of ts_boot met 2.2 V on edges with the driver extracted in
+attempt 10. The whole circuit was run again in the sign-off run of commit
+6cf16df, with the PMOS precharge switch mpp, Ccomp at 17.5 fF, the stiff VCM
+and the switched p-well of ts_flip, and the drivers extracted (``signoff run
+signoff/toughsampler.toml``, stress testbench at ff_cold). The held figure is
+2.007 V and the edge figure 2.232 V. The devices over the limits are listed
+in the following table.
 
-==================== ========== ===========================================
-Devices              Held (V)   Cause
-==================== ========== ===========================================
-mcc, gate and drain  1.997      CC ends the precharge 17 mV below a pin at
-                                0 V, because q's fall at the end of KICK
-                                couples through the gate of mpre
-mdn, mdp to ckb      1.983      the starved ckb is lifted 3 mV above VDD
-                                by the wiring of its neighbours
-==================== ========== ===========================================
+====================================== ========= ====== ============================================
+Devices                                Held (V)  Edge   Cause
+====================================== ========= ====== ============================================
+mpk2, mpk3 of the hold drivers         2.007     2.015  the park node y stands 27 mV above VDD
+                                                        while G is low
+mcc of the input drivers               1.996     2.003  CC ends the precharge below a pin at 0 V,
+                                                        coupled from q through mpre (attempt 10)
+ckb and kb devices of every driver     1.983     2.081  the starved ckb and kb sit 1 to 3 mV above
+                                                        VDD
+input switches xswp, xswn (ts_core)    1.972     2.232  not analysed yet
+copy switches xsmpp, xsmpn (ts_flip)   1.972     2.232  not analysed yet
+====================================== ========= ====== ============================================
+
+The former held figure of 2.13 V from CMREF is gone with the stiff VCM of
+ts_bias (design review, case E4). Both rows stay in ``signoff/pending``.
 
 The switch's Vgs was checked on the switch bench (``signoff sim
 signoff/ts_core.toml switch``) before and after, with the drawn core
