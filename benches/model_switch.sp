@@ -112,7 +112,9 @@ xbufphr  phrsrc  0 0 vbench vbench phr  sky130_fd_sc_hd__buf_4
 .ic v(topp)={vdd/2} v(topn)={vdd/2} v(botp)={vdd/2-0.4} v(botn)={vdd/2+0.4}
 + v(ccp)={vdd/2-0.4} v(ccn)={vdd/2+0.4} v(xbootp.q)={vdd/2-0.4} v(xbootn.q)={vdd/2+0.4}
 
-.options reltol=1e-5 abstol=1e-13 chgtol=1e-16
+* Gear integration, because with a starved amplifier the trapezoidal rule
+* stopped at a PHR edge (timestep too small) and left the corner without a figure.
+.options reltol=1e-5 abstol=1e-13 chgtol=1e-16 method=gear
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(gp) v(gn) v(botp) v(botn) v(topp) v(topn) v(ccp) v(ccn) v(vdda) v(vcm) v(xbootp.q) v(xbootn.q)
