@@ -126,18 +126,25 @@ The whole-circuit stress bench on the extracted driver is given in the
 stress note (attempt 10): 2.130 V on edges, and 2.130 V held, which comes
 from ts_flip.
 
+The table above is the driver before the PMOS precharge switch mpp was added
+and Ccomp re-sized. With mpp, Ccomp at 17.5 fF and the switch benches taking
+the top-plate devices from ts_flip, the sign-off run of commit 6cf16df
+(``make signoff``) gives the spreads and smallest Vgs below.
+
+========== ============ ================
+Corner     Spread (mV)  Smallest Vgs (V)
+========== ============ ================
+tt         16.09        1.472
+ss_cold    6.88         1.352
+ss_hot     7.75         1.350
+ff_cold    26.37        1.584
+========== ============ ================
+
 5. Open items
 =============
 
-Ccomp is to be re-sized against the extracted driver at every corner. The
-held stress on two groups of ts_boot's own devices stays between 1.983 V and
-1.997 V, as the stress note lists.
-
-``benches/stress.sp`` must be regenerated (``make benches``) for the nodes
-mid, cks and ks. Until then ``signoff sim signoff/toughsampler.toml stress
---corner ff_cold`` simulates the extracted driver but its measurement stops
-on the first missing node, so the stress rows are not measured.
-
-The whole-circuit benches other than the stress bench (function, sfdr and
-the model's parameter runs) have not been run on the extracted driver. Its
-lower Vgs, 70 mV less at ss_cold, raises the switch's resistance there.
+The held stress on ts_boot's own devices stays between 1.981 V and 2.007 V,
+and two boosted-gate devices outside the driver see 2.232 V on edges, as the
+stress note lists. The layout puts 12.7 fF of input-following capacitance on
+G and t, which costs about 0.1 V of Vgs at tt. A tighter t (shorter tracks,
+a smaller well) would give part of it back.

@@ -139,12 +139,13 @@ The drawn blocks are judged alone by their own configurations of kind
 analog: DRC in KLayout and Magic with no error, LVS matched, and the Vgs
 spread of the 16 static levels on the `switch` testbench. `signoff run
 signoff/ts_boot.toml` holds both drivers and the core extracted and gives
-26.1 mV at ff_cold at worst (tt 15.8, ss_cold 6.8, ss_hot 7.6 mV) against
+26.4 mV at ff_cold at worst (tt 16.1, ss_cold 6.9, ss_hot 7.8 mV) against
 40 mV. `signoff run signoff/ts_core.toml` holds the extracted core with the
 drivers as schematics, whose gate node lacks the drawn driver's wiring, so
-there Ccomp over-compensates and the spread is 32.2 mV at ss_cold at worst.
-Both give SIGNOFF PASS (runs of commit 1da7a0c). The core measures 106.0 x
-42.8 um and the driver 56.8 x 29.4 um.
+there Ccomp over-compensates and the spread is 31.5 mV at ss_cold at worst.
+Both give SIGNOFF PASS, with both planted faults of the core caught (`make
+signoff` of commit 6cf16df). The core measures 106.0 x 42.8 um and the
+driver 56.8 x 29.4 um.
 
 ![Drawn ts_core](doc/ts_core_layout.png)
 
