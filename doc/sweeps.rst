@@ -100,24 +100,32 @@ The high end at ss_hot was set by the forward-biased junctions of those
 switches while a top plate dips below VCM at the start of hold
 (``doc/notes/top_plate_switch.rst``, section 4), not by the output drivers.
 
-4. Compensation on the transistors and the model
-================================================
+4. Compensation on the transistors
+===================================
 
-``make compensation`` runs the ``switch``, ``sfdr`` and ``model`` testbenches
-on the schematic core (with estimated wire loads, not extracted), once as
-designed and once with the two Ccomp deleted. The transistor figures are in
-``doc/notes/compensation.rst``, section 4. The model was run at tt only
-(``signoff sim sweeps/compensation.toml model --corner tt``, with and without
-``-D core=build/sweeps/ts_core_no_ccomp.spice``), and its figures are given in
-the following table beside the transistors'.
+``make compensation`` runs the switch benches (``switch``, ``order``,
+``sine``) and the ``sfdr`` and ``model`` testbenches with the drawn driver
+extracted and the core as a schematic, once as designed and once with the two
+Ccomp deleted. The switch benches below come from ``signoff sim
+sweeps/compensation.toml switch order sine sfdr --corner tt,ss_cold`` on the
+cells of commit 6cf16df, with and without ``-D
+core=build/sweeps/ts_core_no_ccomp.spice``. The results are given in the
+following table.
 
-=================== ================= ================= =================
-Core at tt          SFDR, transistors SFDR, model       Vgs spread, sine
-=================== ================= ================= =================
-with Ccomp          116.0 dB          112.7 dB          21.4 / 21.0 mV
-without Ccomp       121.3 dB          111.6 dB          15.4 / 17.3 mV
-=================== ================= ================= =================
+========================================= ========= ========= ========== ==========
+Figure                                    tt, with  tt,       ss_cold,   ss_cold,
+                                          Ccomp     without   with       without
+========================================= ========= ========= ========== ==========
+Vgs spread, 16 static levels              14.2 mV   62.4 mV   5.1 mV     52.9 mV
+Vgs spread, scrambled levels              6.9 mV    54.2 mV   8.3 mV     42.6 mV
+Static slope against the input            -10.4     -69.1     +5.9       -54.3
+                                          mV/V      mV/V      mV/V       mV/V
+Vgs spread of the sine at turn-on         6.6 mV    49.9 mV   6.0 mV     39.9 mV
+Vgs spread of the sine, sampling instant  12.2 mV   44.9 mV   12.5 mV    32.6 mV
+========================================= ========= ========= ========== ==========
 
-The Vgs spread is given as transistors / model. The model follows the
-spread but not the 5 dB that the transistors gain without Ccomp
-(``doc/notes/model.rst``, section 3). The model was not run at ss_cold.
+Without Ccomp the drawn driver misses the 40 mV limit of the static spread at
+both corners. With it the spread of the sine at the sampling instants is
+about a third of the spread without. The sfdr and model runs of this sweep
+had not finished when this record was written, so SFDR with and without
+Ccomp on the present cells is not given here.

@@ -171,28 +171,17 @@ larger drawn gate node raised by lowering Vgs by about 0.1 V.
 | ss_hot | 106.9 dB | -144.3 dBc | -106.9 dBc | 17.5 mV | 2.9 mV |
 | ff_cold | 92.0 dB | -137.8 dBc | -92.0 dBc | 21.7 mV | 22.3 mV |
 
-The compensation was checked by `make compensation` on the same cells, which
-runs the `switch` and `sfdr` testbenches on the schematic core with and
-without Ccomp at tt and ss_cold. The results are given in the following
-table; the model's figures for the same cores are in `doc/notes/model.rst`,
-section 3. The static spread is
-taken over the 16 levels, the sine's spread over the sampling instants of the
-sfdr record.
-
-| Figure | tt, Ccomp | tt, no Ccomp | ss_cold, Ccomp | ss_cold, no Ccomp |
-|---|---|---|---|---|
-| Vgs spread, 16 static levels | 13.5 mV | 26.4 mV | 19.6 mV | 23.1 mV |
-| Vgs spread at the sampling instants of the sine | 21.4 mV | 15.4 mV | 24.7 mV | 12.5 mV |
-| SFDR | 116.0 dB | 121.3 dB | 89.8 dB | 89.9 dB |
-| HD3 | -116.0 dBc | -121.3 dBc | -90.3 dBc | -90.2 dBc |
-
-The compensation halves the static spread at tt, but near Nyquist the sine's
-spread is still larger with Ccomp than without, as it was with the first
-timing (27 mV against 19.4 mV at tt), although the sampling instant now
-comes 156 ns after the end of the precharge instead of 406 ns. Another term
-therefore acts through Ccomp. SFDR stays more than 25 dB above the
-specification either way. The case is open (`doc/notes/compensation.rst`,
-section 4).
+The compensation was checked by `make compensation`, which runs the switch
+benches and the sfdr testbench on the drawn driver with the core with and
+without Ccomp (`doc/sweeps.rst`, section 4). At tt the static spread over the
+16 levels is 14.2 mV with Ccomp and 62.4 mV without, and the spread at the
+sampling instants of the near-Nyquist sine 12.2 mV against 44.9 mV (12.5
+against 32.6 mV at ss_cold). The drawn driver puts 12.7 fF of
+input-following capacitance on its gate node, so without Ccomp the switch
+would miss the 40 mV limit. The one-sided term that made the sine worse with
+Ccomp in the earlier design was the precharge, which fell up to 0.56 V short
+of a pin that rose during KICK; a PMOS precharge switch on the gate node now
+carries the top of the range (`doc/notes/compensation.rst`).
 
 The real-number model (`model/ts_sampler.sv`, `doc/notes/model.rst`) takes
 its parameters at every run from three block decks of the same corner. Each
