@@ -365,18 +365,19 @@ with the top plates saved. The cases are listed below.
        at the sampling instant, which sets SFDR (86.9 dB at ss_cold, 82.7 dB
        at ss_hot).
      - M
-     - Open. SFDR meets 64 dB with 18.7 dB of margin at worst. A stronger
-       common-mode reset of the top plates, or a reset to the hold level,
-       would remove it; the model does not carry it
-       (``doc/notes/model.rst``, section 4).
+     - Mended by E4 and E5 (section 1.7): the top-plate common mode now
+       moves by less than 5 mV over the record at ss_cold, and SFDR is
+       104.2 dB there and 106.9 dB at ss_hot.
      - ``sfdr`` at every corner.
    * - D2
      - The tracking term of the model, from small-signal time constants, is
        about 10 dB below the transistors' bottom-plate third harmonic at tt
        (-116.6 dBc at reltol 1e-5, the same within 0.7 dB at reltol 1e-4).
      - S
-     - Open. The model meets the 3 dB goal at tt through the sum of its
-       terms, and its Vgs spread agrees within 2 mV.
+     - Open. On the present cells the model is 17.8 dB below the
+       transistors at tt, set by a second harmonic of its own
+       (``doc/notes/model.rst``, section 4), and the goal stands in
+       ``signoff/pending``.
      - ``model`` at tt against ``sfdr_typical``.
 
 1.7 Cases of the review of the complete design
@@ -419,7 +420,9 @@ from the sign-off run given in the README (section 2).
        is 5 mV/V, but Ccomp was left up to 0.56 V short of a pin that rose
        during KICK, because the kicked gate q of mpre stays put. A PMOS
        mpp gated by G now carries the top of the range while the switch
-       is off, so the shortfall is at most 24 mV over the corners.
+       is off, so the shortfall is at most 24 mV over the corners. With
+       Ccomp the sine's spread is 12.2 mV at tt against 44.9 mV without.
+       SFDR with and without Ccomp on the present cells was not finished.
      - ``make compensation`` (benches ``order``, ``sine``, ``sfdr`` with
        and without Ccomp).
    * - E3
@@ -428,7 +431,8 @@ from the sign-off run given in the README (section 2).
      - S
      - G now falls through mdt (gated by t) and mdc (gated at VDD), with
        mdv finishing the discharge, and the kick and clock edges of the
-       driver are slowed. mdc no longer exceeds 2.2 V.
+       driver are slowed. mdc no longer exceeds 2.2 V. The row is still
+       missed at 2.232 V on other boosted-gate devices and stays pending.
      - Row ``stress_edge``.
    * - E4
      - The VCM divider (140 kohm, 2 pF) carried both top plates in track,
@@ -437,7 +441,8 @@ from the sign-off run given in the README (section 2).
      - S
      - VCM comes from 2 x 100 um of res_high_po with 10 pF, and the CMREF
        returns sit in their own p-well at VCM. The joining PMOS halves are
-       gated by PH1.
+       gated by PH1. The held stress fell from 2.13 V to 2.007 V, which
+       now comes from ts_boot's own nodes, so the row stays pending.
      - Rows ``stress_steady``, ``function`` and ``power``.
    * - E5
      - The top-plate common mode moved by 84 mV over the sfdr record at
