@@ -157,8 +157,7 @@ analysis. The model's SFDR is given for its long records with noise at
 every corner and for the 64-sample record without noise at tt, which is
 compared with the transistors.
 
-Note that the table and the curves of section 7 still come from the runs of
-commit 2aa9faa. The cells have changed since (the drawn ts_boot, Ccomp,
+Note that the table still comes from the runs of commit 2aa9faa. The cells have changed since (the drawn ts_boot, Ccomp,
 ts_flip and ts_bias), and the mismatch and crossed-corner sweeps that the
 table needs have not been run on them yet. The figures of the present cells
 are those of section 2 of the README and of section 10 below.
@@ -229,28 +228,29 @@ datasheet``) from the runs named in its caption.
 .. figure:: spectrum_tt.png
 
    Output spectrum at tt, -1 dBFS at 484 kHz. Left, the transistors (sfdr
-   testbench, 64 held samples, extracted core); right, the model's long
-   record (4096 samples with noise, parameters from the same corner's
-   blocks). Sign-off run of commit 2aa9faa.
+   testbench, 64 held samples, extracted core and drivers); right, the
+   model's long record (4096 samples with noise, parameters from the same
+   corner's blocks). Sign-off run of commit 6cf16df.
 
 .. figure:: switch_vgs.png
 
    Vgs of the P input switch at the sampling instant over the 16 static
-   levels at tt: the extracted core (``signoff run signoff/ts_core.toml``,
-   commit 2aa9faa) and the schematic core with and without Ccomp (``make
-   compensation`` on the same cells).
+   levels at tt: the extracted core with schematic drivers (``signoff run
+   signoff/ts_core.toml``, commit 6cf16df) and the extracted driver on the
+   schematic core with and without Ccomp (``signoff sim
+   sweeps/compensation.toml switch`` on the same cells).
 
 .. figure:: hold_settling.png
 
    Differential output in the hold after a full-scale step at tt, and its
    error to the settled level against the 0.78 mV limit (function testbench,
-   extracted core, sign-off run of commit 2aa9faa).
+   extracted core and drivers, sign-off run of commit 6cf16df).
 
 .. figure:: loop_gain.png
 
    Loop gain in hold at tt (differential, stability testbench) and in test
    mode with the 10 pF tester load at ss_cold with nominal devices (offset
-   testbench), extracted core, sign-off run of commit 2aa9faa.
+   testbench), extracted core and drivers, sign-off run of commit 6cf16df.
 
 8. Layout
 =========

@@ -155,9 +155,9 @@ def main():
     try:
         spectra(pyplot, run, run / "spec/model/tt", out / "spectrum_tt.png")
         vgs_curves(pyplot, [
-            ("extracted core, tt", Path(arguments.core) / "spec/switch/tt/run.log", "o-"),
-            ("schematic core with Ccomp, tt", Path(arguments.with_ccomp) / "spec/switch/tt/run.log", "s--"),
-            ("schematic core without Ccomp, tt", Path(arguments.without_ccomp) / "spec/switch/tt/run.log", "^:"),
+            ("drawn core, schematic drivers, tt", Path(arguments.core) / "spec/switch/tt/run.log", "o-"),
+            ("drawn driver, core with Ccomp, tt", Path(arguments.with_ccomp) / "spec/switch/tt/run.log", "s--"),
+            ("drawn driver, core without Ccomp, tt", Path(arguments.without_ccomp) / "spec/switch/tt/run.log", "^:"),
         ], out / "switch_vgs.png")
         settling(pyplot, run, out / "hold_settling.png")
         loop_gain(pyplot, run / "spec/stability/tt/loop_hold.txt", run / "spec/offset/ss_cold/loop_test.txt",

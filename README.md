@@ -152,8 +152,9 @@ driver 56.8 x 29.4 um.
 ![Drawn ts_boot](doc/ts_boot_layout.png)
 
 The spectrum at tt is shown below, on the left from the sfdr testbench (64
-held samples, -1 dBFS at 484.375 kHz, the extracted core) and on the right
-from the model's long record with noise, both from the same run.
+held samples, -1 dBFS at 484.375 kHz, the extracted core and drivers) and on
+the right from the model's long record with noise, both from the same run
+(`scripts/datasheet_curves.py`).
 
 ![Spectrum at tt, transistors and model](doc/spectrum_tt.png)
 
