@@ -14,16 +14,16 @@ toughsampler is a fully differential, flip-around sample-and-hold for the
 input pin is sampled through a bootstrapped NMOS switch onto 1 pF by its
 bottom plate, and the same capacitor is flipped around a two-stage Miller
 amplifier to hold the sample for the next stage's 1 pF. The switch gate
-charge is compensated: a 13.9 fF capacitor, the size of the input-following
-part of the gate-node parasitics, is precharged to the input while the switch
-is off and returns that charge at turn-on, so Vgs stays nearly constant over
-the input range. A static TEST pin turns the amplifier into a unity-gain
+charge is compensated: a 17.5 fF capacitor, sized against the
+input-following part of the drawn gate node, is precharged to the input
+while the switch is off and returns that charge at turn-on, so Vgs stays
+nearly constant over the input range. A static TEST pin turns the amplifier into a unity-gain
 follower whose offset a production tester reads at DC.
 
-The headline figures at typical (tt, 1.8 V, 27 C, extracted core) are an
-SFDR of 113 dB for a -1 dBFS sine at 484 kHz and a supply power of 126 uW.
-Over the corners the lowest SFDR is 82.7 dB, against the specification's
-64 dB.
+The headline figures at typical (tt, 1.8 V, 27 C, extracted core and
+drivers) are an SFDR of 97.9 dB for a -1 dBFS sine at 484 kHz and a supply
+power of 142 uW. Over the corners the lowest SFDR is 92.0 dB (ff_cold),
+against the specification's 64 dB (sign-off run of commit 6cf16df).
 
 The blocks are joined as in the following diagram.
 
@@ -44,20 +44,21 @@ The blocks are listed in the following table.
    * - Block
      - Function
    * - ts_boot
-     - bootstrap driver with a 250 fF boot capacitor, cascoded discharge and
-       a kicked precharge switch for Ccomp; one for each input and each hold
-       switch
+     - bootstrap driver with a 250 fF boot capacitor, discharge through two
+       cascodes, and a kicked NMOS and a PMOS that precharge Ccomp; one for
+       each input and each hold switch; drawn
    * - ts_core
      - input switches (6 um / 0.15 um), Ccomp, sampling capacitors (4 x 250 fF
        each side, common centroid); drawn
    * - ts_flip
-     - bootstrapped hold switches, top-plate reset to VCM, sampled input
-       common mode as the CMFB reference
+     - bootstrapped hold switches, top-plate reset to VCM in a p-well at VCM
+       in track and VSS in hold, sampled input common mode as the CMFB
+       reference
    * - ts_ota
      - two-stage Miller OTA, resistive output averaging for the common-mode
        loop, output and first-stage shorts on PHR
    * - ts_bias
-     - beta-multiplier bias with start-up, VCM divider
+     - beta-multiplier bias with start-up, VCM divider with 10 pF
    * - ts_testsw
      - test-mode follower gates, tester gates with 20 kohm R_iso
    * - ts_phase
@@ -141,26 +142,18 @@ given in the following table.
 =============================
 
 The table below gives each row of the specification with its limit, then one
-line for each kind of run that produced it: the extracted core at tt, the
-four corners (tt; ss at 1.62 V and -40 C or 85 C; ff at 1.98 V and -40 C),
-the fixed-seed mismatch runs, the crossed corners of ``make crossed`` and the
-real-number model. "not run" means that no run of that kind gives the
-figure. Every transistor figure comes from schematic cells with the core
-extracted from its layout (capacitance only), except the drawn core alone,
-which is the extracted core with its two drivers. The sources are the
-sign-off run ``make signoff`` of commit 2aa9faa for the corners, tt and the
-model, ``make sfdr-mismatch`` (five seeds, SFDR) and the offset testbench's
-30 samples for mismatch, and ``make crossed`` (six crossings, the switch,
-stability, start-up and offset testbenches) on the same cells. The noise is
-an estimate from .noise plus kT/C, because ngspice has no periodic noise
-analysis. The model's SFDR is given for its long records with noise at
-every corner and for the 64-sample record without noise at tt, which is
-compared with the transistors.
-
-Note that the table still comes from the runs of commit 2aa9faa. The cells have changed since (the drawn ts_boot, Ccomp,
-ts_flip and ts_bias), and the mismatch and crossed-corner sweeps that the
-table needs have not been run on them yet. The figures of the present cells
-are those of section 2 of the README and of section 10 below.
+line for each kind of run that measures it, with the run named in the Run
+column. The four corners are tt (1.8 V, 27 C), ss at 1.62 V and -40 C or
+85 C, and ff at 1.98 V and -40 C. Every transistor figure comes from the
+extracted ts_core and ts_boot with the other cells as schematics, except the
+core alone, which has schematic drivers. The sources are the sign-off run
+``make signoff`` of commit 6cf16df (the sampler, ts_boot and ts_core
+configurations, with the offset testbench's mismatch samples). The SFDR
+mismatch sweep and the crossed corners (``make sfdr-mismatch``, ``make
+crossed``) have not been run on these cells, so their lines say "not run".
+The noise is an estimate from .noise plus kT/C, because ngspice has no
+periodic noise analysis. The model's SFDR is given on the 64-sample record
+without noise and on its long records with noise, at every corner.
 
 .. include:: datasheet_characteristics.rst
 
@@ -214,10 +207,11 @@ transmission gates connect VOUTP to TOPP and VOUTN to TOPN, so the amplifier
 is a unity-gain follower at the hold-mode input common mode. Further gates
 bring VOUTP and VOUTN to ATP and ATN through 20 kohm each. The tester reads
 ATP - ATN at DC into 10 pF on each pin. The test-mode offset stays within
-0.77 mV of the clocked-mode offset for every mismatch sample at tt, and the
-follower's phase margin with the tester load is at least 55.5 deg over the
-samples, the nominal ss_cold run and the crossed corners (section 4). Entered with both pins at 0 V, the output
-common mode settles within 4.1 mV of VDDA/2.
+0.62 mV of the clocked-mode offset for every mismatch sample at tt and
+ss_hot, and the follower's phase margin with the tester load is at least
+59.7 deg over the samples and the nominal ss_cold run (sign-off run of
+commit 6cf16df). Entered with both pins at 0 V, the output common mode
+settles within 3.7 mV of VDDA/2.
 
 7. Typical performance curves
 =============================
@@ -278,7 +272,7 @@ stock OpenROAD flow scripts on sky130hd in a 60 um x 60 um die, with slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners and a 5 % derate at
 16 MHz. The routed block has no violation, and its worst slack is 0.57 ns at
 the slow corner and 0.10 ns at the fast corner, both hold checks of the reset
-synchroniser (sign-off run of commit 2aa9faa). ts_flip, ts_ota, ts_bias and
+synchroniser (sign-off run of commit 6cf16df). ts_flip, ts_ota, ts_bias and
 ts_testsw are not drawn yet.
 
 9. Model

@@ -23,7 +23,8 @@ PARAMETERS = (
         ("tt", "sfdr", "whole sampler, tt"),
         ("corners", "sfdr", "whole sampler, four corners"),
         ("mismatch", "sfdr_mismatch", "whole sampler, five mismatch seeds at tt"),
-        ("model", "model_sfdr_record", "model, four corners"),
+        ("model", ("model_sfdr_typical", "model_sfdr_ss_cold", "model_sfdr_ss_hot", "model_sfdr_ff_cold"),
+         "model, four corners"),
     )),
     ("SFDR, 4096 samples with noise", "sfdr", (
         ("model", "model_sfdr_long", "model, four corners"),
@@ -106,8 +107,9 @@ def limits(*paths):
 
 
 def pick(values, kind, row):
-    """Values of a row for one kind of run, and the typical one."""
-    entries = values.get(row, [])
+    """Values of a row, or of rows that each hold one corner, for one kind of run, and the typical one."""
+    rows = row if isinstance(row, tuple) else (row,)
+    entries = [entry for name in rows for entry in values.get(name, [])]
     if kind == "tt":
         entries = [(where, value) for where, value in entries if where == "tt"]
     elif kind in ("corners", "model"):
@@ -159,7 +161,7 @@ def table(bounds, sources, names):
     for title, limit_row, runs in PARAMETERS:
         first = True
         for kind, row, label in runs:
-            source = SOURCES.get(row, "crossed" if kind == "crossed" else "main")
+            source = SOURCES.get(row, "crossed" if kind == "crossed" else "main") if isinstance(row, str) else "main"
             values, typical = pick(sources[source], kind, row)
             if values:
                 cells = [number(min(values), -1), number(typical), number(max(values), 1)]

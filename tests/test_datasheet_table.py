@@ -45,3 +45,9 @@ def test_every_source_needs_a_name(tmp_path, monkeypatch):
     monkeypatch.setattr(sys, "argv", arguments)
     with pytest.raises(SystemExit):
         datasheet_table.main()
+
+
+def test_rows_of_one_corner_each_join_into_one_line():
+    values = {"model_sfdr_typical": [("tt", 80.0)], "model_sfdr_ss_cold": [("ss_cold", 76.4)]}
+    found, typical = datasheet_table.pick(values, "model", ("model_sfdr_typical", "model_sfdr_ss_cold"))
+    assert sorted(found) == [76.4, 80.0] and typical == 80.0
