@@ -126,6 +126,6 @@ Vgs spread of the sine, sampling instant  12.2 mV   44.9 mV   12.5 mV    32.6 mV
 
 Without Ccomp the drawn driver misses the 40 mV limit of the static spread at
 both corners. With it the spread of the sine at the sampling instants is
-about a third of the spread without. The sfdr and model runs of this sweep
-had not finished when this record was written, so SFDR with and without
-Ccomp on the present cells is not given here.
+about a third of the spread without. The sfdr runs of this sweep were
+stopped before they finished, and the model was not run, so SFDR with and
+without Ccomp on the present cells is not given here.
