@@ -257,18 +257,21 @@ for power, the phases' non-overlap and one held sample). Both instances in
 one deck cost about five times more, because the transistor logic stays in
 the matrix after its clock stops.
 
-The model testbench takes about 1.7 min of wall time and 2.4 CPU-minutes a
-corner (three block decks, the Verilator build and three records), and its
+The model testbench runs its three block decks one after the other, about
+5 min of wall time and CPU a corner at tt on an idle machine, and its
 planted fault runs it again at every corner. The OpenROAD flow of the phase
 generator takes about 2 min 14 s of wall time and 2.8 CPU-minutes on two
 threads.
 
-The clean-clone run of `.ci/run` on commit bfbb09e took 23 min 19 s of wall
-time on 8 cores and 164 min of CPU (user and system time of the whole run,
-from `/usr/bin/time`), with an empty HOME. On a 2-core machine the same CPU
-time needs about 82 min. The sweeps outside CI took 5 min (`make crossed`)
-and about 25 min each (`make sfdr-mismatch`, `make sfdr-range`) with other
-runs beside them.
+The clean-clone run of `.ci/run` on commit 7652ebb took 42 min 11 s of wall
+time on 8 cores and 272 min of CPU (user and system time of the whole run,
+from `/usr/bin/time`), with an empty HOME; for its first 18 minutes two
+sweeps at the lowest priority ran beside it. Its sign-off of the sampler
+spent 32.6 min on the testbenches and 6.8 min on the planted faults. The
+whole-circuit testbenches grew about 1.7 times slower with the four drivers
+extracted, so the run is past the 30-minute aim on 8 cores and the
+200 CPU-minute aim. On a 2-core machine the same CPU time needs about
+136 min, past the 120-minute limit of a landing there.
 
 ## 5. Repository
 
