@@ -160,9 +160,9 @@ long record (``*_long_nyquist_*``, ``*_long_low_*``) and the worst of the two
 
 The model's figures below come from the ``model`` testbench on the cells of
 commit 2671f63 with this model and its fit (runs ``signoff sim
-signoff/toughsampler.toml model --corner tt,ss_cold -j 2 --out
-build/work/model_e7_a`` and ``--corner ss_hot,ff_cold -j 2 --out
-build/work/model_e7_b``, extracted core, the other cells as schematics).
+signoff/toughsampler.toml model --corner tt,ss_cold -j 2`` and the same
+with ``--corner ss_hot,ff_cold``, extracted core, the other cells as
+schematics).
 The transistor figures are the sfdr testbench's 64-sample record from the
 last sign-off run of the same cells (extracted core). The goal of the
 specification is the model within 3 dB of the transistors at tt. The model's
@@ -422,7 +422,8 @@ conductance itself departed by 66 % there, so the logarithm is fitted,
 and above about +0.15 V at ss_cold the VCM node no longer follows the top
 plates (its bulk stays behind), so those levels are left out. At ff_cold a
 cubic in the logarithm still departed 5.1 % between strong inversion and
-subthreshold (run ``build/work/model_final_b``), so a quintic is fitted.
+subthreshold (the model testbench at ff_cold on the same cells), so a quintic
+is fitted.
 
 With the VCM node free, the two top plates driven one at a time moved it by
 half the drive, so the reset and the short could not be told apart. The VCM
