@@ -83,7 +83,8 @@ The pins of ts_top are given in the following table.
      - differential input, 1.6 Vpp full scale
    * - VOUTP, VOUTN
      - output
-     - held output, valid at the fall of HOLD
+     - held output, valid at the fall of HOLD from the second conversion
+       after RST_N rises
    * - CLK
      - input
      - 16 MHz clock, 16 slots of 62.5 ns per conversion
@@ -196,8 +197,9 @@ The precharge of Ccomp ends when PH2 falls, 156 ns before the sampling
 instant. PH1 and PH2 never overlap: the phase generator as kit transistors
 keeps at least 31.0 ns between them at every corner. TEST or RST_N clears
 every phase asynchronously, and the first slot 0 starts at the second rising
-edge of CLK after the release. The phase generator was placed and routed by
-the OpenROAD flow scripts on sky130hd (section 8).
+edge of CLK after the release. The first conversion after power-up fails:
+its held output is not valid and must be discarded. The phase generator was
+placed and routed by the OpenROAD flow scripts on sky130hd (section 8).
 
 6. Test mode
 ============

@@ -49,7 +49,7 @@ include. Its port list is given below.
 |---|---|---|
 | VDDA, VDDD, VSS | supply | analog and logic 1.8 V supplies, common ground; VDDA and VDDD at the same level |
 | VINP, VINN | input | differential input, 1.6 Vpp full scale, common mode VDDA/2 +/- 0.1 V |
-| VOUTP, VOUTN | output | held output, valid at the fall of HOLD |
+| VOUTP, VOUTN | output | held output, valid at the fall of HOLD from the second conversion after RST_N rises |
 | CLK | input | 16 MHz clock, 16 slots per conversion |
 | RST_N | input | active-low reset, every phase low |
 | TEST | input | static test-mode select |
