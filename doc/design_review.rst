@@ -497,8 +497,8 @@ from the sign-off run given in the README (section 2).
        top-plate devices from ts_flip.
      - Review of the cells.
    * - E11
-     - After a cold power-up the top plates start near 0 V and the
-       amplifier outputs at VDD, so the first held output has not settled.
+     - Reported later: on a cold power-up the top plates start near 0 V
+       and the amplifier outputs at VDD; the first hold has not settled.
      - M
-     - Documented: discard the first conversion.
-     - Datasheet, sections 2 and 5.
+     - Documented in datasheet sections 2 and 5.
+     - No testbench starts cold.
