@@ -263,15 +263,13 @@ planted fault runs it again at every corner. The OpenROAD flow of the phase
 generator takes about 2 min 14 s of wall time and 2.8 CPU-minutes on two
 threads.
 
-The clean-clone run of `.ci/run` on commit 7652ebb took 42 min 11 s of wall
-time on 8 cores and 272 min of CPU (user and system time of the whole run,
-from `/usr/bin/time`), with an empty HOME; for its first 18 minutes two
-sweeps at the lowest priority ran beside it. Its sign-off of the sampler
-spent 32.6 min on the testbenches and 6.8 min on the planted faults, and
-each corner of the sfdr testbench took 24 min of wall time with eight
-simulations side by side. The run is past the 30-minute aim on 8 cores and
-the 200 CPU-minute aim. On a 2-core machine the same CPU time needs about
-136 min, past the 120-minute limit of a landing there.
+The clean-clone run of `.ci/run` on commit a87a9d2 took 44 min 26 s of wall
+time on 8 cores and 287 min of CPU (user and system time of the whole run,
+from `/usr/bin/time`), with an empty HOME and nothing else running. Its
+sign-off of the sampler spent 34.0 min on the testbenches and 7.6 min on the
+planted faults. The run is past the 30-minute aim on 8 cores and the
+200 CPU-minute aim. On a 2-core machine the same CPU time needs about
+144 min, past the 120-minute limit of a landing there.
 
 ## 5. Repository
 
